@@ -1,0 +1,30 @@
+* Elbal output balance at 860 MHz
+.include ../spice/elbal.spice
+
+vdd vsup 0 {vdd}
+rsup vsup vddi 1
+iref vddi iref 100u
+
+vs src 0 dc 0 ac 1
+rs src sig 75
+cboard sig in 1n
+
+rload outp outn 2k
+cloadp outp 0 0.25p
+cloadn outn 0 0.25p
+
+xdut in outp outn iref vddi 0 elbal
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* branch currents at the operating point
+op
+let dc_irln_over_irlp = @n.xdut.xcasc.xrln.nr1[ibody] / @n.xdut.xcasc.xrlp.nr1[ibody]
+print dc_irln_over_irlp
+
+ac lin 1 860meg 860meg
+wrdata balance.dat outp outn
+.endc
+.end

@@ -1,0 +1,27 @@
+* Elbal gain and input match, 10 MHz to 3 GHz
+.include ../spice/elbal.spice
+
+vdd vsup 0 {vdd}
+rsup vsup vddi 1
+iref vddi iref 100u
+
+* 75 ohm source and board coupling capacitor
+vs src 0 dc 0 ac 1
+rs src sig 75
+cboard sig in 1n
+
+* mixer switch pair
+rload outp outn 2k
+cloadp outp 0 0.25p
+cloadn outn 0 0.25p
+
+xdut in outp outn iref vddi 0 elbal
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 10meg 3g
+let iin = -i(vs)
+wrdata ac.dat in outp outn iin
+.endc
+.end

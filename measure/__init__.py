@@ -1,0 +1,1 @@
+"""Elbal measurement package."""
