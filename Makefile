@@ -16,7 +16,7 @@ run: netlist
 	  echo "bench $$bench"; \
 	  signoff sim signoff/elbal.toml $$bench --corner tt || exit 1; \
 	done
-	@cat build/signoff/elbal.sim.*/spec/table.md 2>/dev/null || true
+	@cat build/signoff/elbal.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
 test: netlist

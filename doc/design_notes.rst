@@ -84,8 +84,8 @@ Noise by device
      - 0.40
    * - MF
      - 0.05
-     -
-     -
+     - 0.05
+     - 0.05
    * - F - 1, all devices
      - 1.34
      - 1.62
@@ -99,12 +99,14 @@ Against the plan
 Where the first cut differs from the plan by more than its budget:
 
 - Gain at 860 MHz is 18.5 dB at tt and 17.1 dB at slow_hot, against 19 and 16 dB. The tt figure is within half a decibel.
-- S11 is -8.8 dB at tt and -8.5 dB at worst, against about -10 dB. The input capacitance is 1.1 pF at 48 MHz but rises to about 2 pF at 860 MHz, because the current that MF injects lags with the output pole. The binding row (-8 dB) holds.
+- S11 is -8.8 dB at tt and -8.5 dB at worst, against about -10 dB. The input admittance in the ``sparam`` data of the sign-off run gives 1.2 pF at 48 MHz and 2.0 to 2.2 pF from 500 to 860 MHz at tt, because the current that MF injects lags with the output pole. The binding row (-8 dB) holds.
 - The input 1 dB compression point is -3.9 dBm at tt against the plan's -20 dBm. The square law of MCS makes mostly second-order products, which cancel in the differential output and do not compress the fundamental.
 - The branch currents agree within 0.2% at tt (``tran``), but I(RLn)/I(RLp) is 0.95 at slow_hot, 0.97 at slow_cold and 1.03 at fast_cold, outside the plan's 1% budget. The CS current comes from a PMOS mirror and the CG current from the NMOS sink, and the two track differently over the corners. Gain imbalance is still 0.75 dB at worst with mismatch. This is left for the corner stage.
 
 Failures met on the way
 -----------------------
+
+The figures in this section are from runs of earlier netlists on the schematic, made with ngspice at tt while the design moved, and the current tree does not reproduce them. Where a bench of the project made them, it is named.
 
 Gate resistance noise of MCS
   With MCS drawn as one 600 um device, its share of F - 1 was 1.0 at 500 MHz, of which 0.41 came from gate resistance and 0.30 from the substrate resistances, and channel noise only 0.25. The kit's hv model gives each instance a fixed 35 ohm gate resistance and a substrate resistance that falls with finger width. MCS was split into 8 instances of 75 um, MCG into 3 and the sink into 4, and the share fell to 0.44.
@@ -116,16 +118,16 @@ Replica currents
   With a one-finger replica, MCS drew 4.15 mA instead of 3.6 mA, because the replica's drain sits at 0.8 V and MCS's at 1.35 V. The replica ratio was set from simulation. The MF replica, 0.5 um wide, set MF at 0.24 mA instead of 0.15 mA, and its feed current was cut to 12.5 uA.
 
 Gain and phase balance
-  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, but the faster ``dcg`` node then put ``outp`` 5.5 deg ahead at 860 MHz. CTRIM (150 fF at ``dcg``) matches the ``dcg`` time constant to that of ``x``, leaving 0.3 deg, and MCG was set to 3 x 64 um, leaving 0.07 dB.
+  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, but the faster ``dcg`` node then put ``outp`` 5.5 deg ahead at 860 MHz. CTRIM (150 fF at ``dcg``) matches the ``dcg`` time constant to that of ``x``, leaving 0.3 deg, and MCG was set to 3 x 64 um, leaving 0.07 dB (``balance`` without mismatch).
 
 Mismatch of the CS replica
-  With a 9.8 um replica for MCS, the gain imbalance reached 1.01 dB in 30 mismatch samples at tt, and the branch currents spread by 3.4% (one sigma). The replica became four fingers of 9.8 um at 200 uA, and the worst sample fell to 0.37 dB.
+  With a 9.8 um replica for MCS, the gain imbalance reached 1.01 dB in 30 mismatch samples at tt (``signoff sim`` of ``balance``), and the branch currents spread by 3.4% (one sigma). The replica became four fingers of 9.8 um at 200 uA, and the worst sample fell to 0.37 dB.
 
 Power-up settling
-  The ``tran`` bench found the circuit unsettled at 2 us in the first cut: ``in`` moved 3.6 mV and I(RLn) 5.8% over the last 200 ns. The MCS gate recovers through RCS and CIN (20.7 kohm and 15 pF, 0.3 us) after CIN lifts it at power-up, and the bias decoupling recovers from its own start-up overshoot over about 0.3 us. RCS was cut to 5.3 kohm (80 ns), which still adds only 0.10 to F - 1 at 48 MHz, and the tone was moved to 3 us. At tt the load currents then move less than 0.02% and ``in`` 9 uV over the settling window.
+  The ``tran`` bench and its post script found the circuit unsettled at 2 us in the first cut: ``in`` moved 3.6 mV and I(RLn) 5.8% over the last 200 ns. The MCS gate recovers through RCS and CIN (20.7 kohm and 15 pF, 0.3 us) after CIN lifts it at power-up, and the bias decoupling recovers from its own start-up overshoot over about 0.3 us. RCS was cut to 5.3 kohm (80 ns), which still adds only 0.10 to F - 1 at 48 MHz, and the tone was moved to 3 us. In the ``tran`` data of the sign-off run at tt, the load currents then move less than 0.02% and ``in`` 9 uV over the settling window.
 
 Source temperature in .noise
   ngspice 45 takes a resistor's own ``temp`` as an offset from tnom (27 C), not as a temperature, so ``temp=16.85`` put the source at 317 K. The noise benches use ``temp=-10.15``, which gives 290 K at every corner. The ``noise`` post script reads the source temperature back from the source's own output noise and fails unless it is 290 K within 1 K.
 
 Stability case of the review
-  MF fifteen times wider did not make the loop ring (ring_ratio 0.019 at worst), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. A second case (``mf_wide_fed``) grows the sink to carry MF's current, and the loop then latches (ring_ratio 5.0 at 75 ohm, tt), which the stability row catches.
+  MF fifteen times wider did not make the loop ring (ring_ratio 0.019 at worst in the sign-off run's planted case), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. A second case (``mf_wide_fed``) grows the sink to carry MF's current, and the loop then latches (ring_ratio 5.0 at 75 ohm, tt), which the stability row catches.
