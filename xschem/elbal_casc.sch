@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {elbal_casc} -440 -340 0 0 0.5 0.5 {}
-T {2 x 50u, L 0.8: rout 12 kohm at 1.8 mA} 90 -45 0 0 0.3 0.3 {}
-T {same as MA} 590 -45 0 0 0.3 0.3 {}
-T {RL 556 ohm, 1.0 V drop} -10 -85 0 1 0.3 0.3 {}
+T {2 x 50u, L 0.6: low Vgs for MCG headroom at 3.0 V} 90 -45 0 0 0.3 0.3 {}
+T {2 x 50u, L 0.8: rout 20 RLe over 1/gm of MBLD} 590 -45 0 0 0.3 0.3 {}
+T {RL 500 ohm, 0.9 V drop} -10 -85 0 1 0.3 0.3 {}
 T {same as RLP} 490 -140 0 1 0.3 0.3 {}
 T {RL/(N-1), N = 2} 1270 -140 0 1 0.3 0.3 {}
 N 20 -160 20 -220 {lab=vdd}
@@ -24,7 +24,7 @@ N 520 -70 520 -30 {lab=outn}
 N 520 -70 580 -70 {lab=outn}
 N 1300 -100 1300 -80 {lab=dbld}
 N -400 0 -20 0 {lab=vb_cas}
-N 480 0 440 0 {lab=vb_cas}
+N 480 0 440 0 {lab=vb_casn}
 N 20 30 20 80 {lab=dcg}
 N 20 80 -400 80 {lab=dcg}
 N 520 30 520 120 {lab=x}
@@ -35,13 +35,14 @@ C {ipin.sym} -400 80 0 0 {name=p1 lab=dcg sim_pinnumber=1}
 C {ipin.sym} -400 120 0 0 {name=p2 lab=x sim_pinnumber=2}
 C {ipin.sym} -400 160 0 0 {name=p3 lab=dbld sim_pinnumber=3}
 C {ipin.sym} -400 0 0 0 {name=p4 lab=vb_cas sim_pinnumber=4}
-C {opin.sym} 1600 -40 0 0 {name=p5 lab=outp sim_pinnumber=5}
-C {opin.sym} 1600 0 0 0 {name=p6 lab=outn sim_pinnumber=6}
-C {iopin.sym} 1600 -220 0 0 {name=p7 lab=vdd sim_pinnumber=7}
-C {iopin.sym} 1600 240 0 0 {name=p8 lab=vss sim_pinnumber=8}
+C {ipin.sym} -400 40 0 0 {name=p9 lab=vb_casn sim_pinnumber=5}
+C {opin.sym} 1600 -40 0 0 {name=p5 lab=outp sim_pinnumber=6}
+C {opin.sym} 1600 0 0 0 {name=p6 lab=outn sim_pinnumber=7}
+C {iopin.sym} 1600 -220 0 0 {name=p7 lab=vdd sim_pinnumber=8}
+C {iopin.sym} 1600 240 0 0 {name=p8 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MA[1:2]
 w=50u
-l=0.8u
+l=0.6u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -57,7 +58,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 20 -130 0 1 {name=RLP
 w=4u
-l=8.3u
+l=7.2u
 b=0
 m=1
 model=rppd
@@ -66,7 +67,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 520 -130 0 0 {name=RLN
 w=4u
-l=8.3u
+l=7.2u
 b=0
 m=1
 model=rppd
@@ -75,7 +76,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1300 -130 0 0 {name=RBLD
 w=4u
-l=8.3u
+l=7.2u
 b=0
 m=1
 model=rppd
@@ -85,6 +86,6 @@ spiceprefix=X
 C {lab_pin.sym} 80 -70 2 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 -70 2 0 {name=l2 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -80 3 0 {name=l3 sig_type=std_logic lab=dbld}
-C {lab_pin.sym} 440 0 0 0 {name=l4 sig_type=std_logic lab=vb_cas}
+C {lab_pin.sym} 440 0 0 0 {name=l4 sig_type=std_logic lab=vb_casn}
 C {lab_pin.sym} 120 0 2 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l6 sig_type=std_logic lab=vss}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {elbal_cg} -240 -300 0 0 0.5 0.5 {}
 T {3 x 64u: gm+gmb 15 mS at 1.8 mA, matches gmCS/2} 90 -145 0 0 0.3 0.3 {}
-T {4 x 75u: 2.0 mA, Vds 0.37 V at tt} 90 15 0 0 0.3 0.3 {}
-T {212 ohm: sink noise term 0.2} -10 140 0 1 0.3 0.3 {}
-T {150 fF: dcg time constant trimmed to x} 190 -150 0 0 0.3 0.3 {}
+T {4 x 75u: 1.9 mA, 0.2 V above Vdsat at tt} 90 15 0 0 0.3 0.3 {}
+T {4 x 810 ohm: sink noise term 0.3, units shared with RN1} -10 140 0 1 0.3 0.3 {}
+T {0.17 pF: dcg pole set for phase balance with x} 190 -150 0 0 0.3 0.3 {}
 N -200 -100 -20 -100 {lab=vg_cg}
 N -200 60 -20 60 {lab=vb_sink}
 N 20 -130 20 -180 {lab=dcg}
@@ -37,15 +37,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MSINK[1:4]
 w=75u
-l=0.6u
+l=0.45u
 ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 20 150 0 0 {name=RSINK
-w=4u
-l=3u
+C {sg13g2_pr/rppd.sym} 20 150 0 0 {name=RSINK[1:4]
+w=2u
+l=6u
 b=0
 m=1
 model=rppd
@@ -55,7 +55,7 @@ spiceprefix=X
 C {lab_wire.sym} 20 110 0 0 {name=l1 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 120 -100 2 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 60 2 0 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 160 -140 0 0 {name=CTRIM
+C {sg13g2_pr/cap_cmim.sym} 160 -140 0 0 {name=CPHASE
 model=cap_cmim
 w=10u
 l=10u

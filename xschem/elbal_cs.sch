@@ -6,10 +6,10 @@ S {}
 E {}
 T {elbal_cs} -440 -260 0 0 0.5 0.5 {}
 T {same as MB} 90 -85 0 0 0.3 0.3 {}
-T {8 x 75u: gm 33 mS at 3.6 mA, gm/Id 9} 90 55 0 0 0.3 0.3 {}
+T {8 x 72u: gm 33 mS at 3.6 mA, gm/Id 9} 90 55 0 0 0.3 0.3 {}
 T {2 x 7.4 pF: 4% loss against MCS Cgg} -230 15 0 1 0.3 0.3 {}
 T {5.3 kohm: tau 80 ns with CIN} -150 205 0 1 0.3 0.3 {}
-N -400 -40 -20 -40 {lab=vb_cas}
+N -400 -40 -20 -40 {lab=vb_casn}
 N 20 -70 20 -120 {lab=dbld}
 N 20 -120 300 -120 {lab=dbld}
 N 20 -10 20 30 {lab=x}
@@ -31,7 +31,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=in sim_pinnumber=1}
 C {opin.sym} 300 30 0 0 {name=p2 lab=x sim_pinnumber=2}
 C {opin.sym} 300 -120 0 0 {name=p3 lab=dbld sim_pinnumber=3}
 C {ipin.sym} -400 240 0 0 {name=p4 lab=vg_cs sim_pinnumber=4}
-C {ipin.sym} -400 -40 0 0 {name=p5 lab=vb_cas sim_pinnumber=5}
+C {ipin.sym} -400 -40 0 0 {name=p5 lab=vb_casn sim_pinnumber=5}
 C {iopin.sym} 300 280 0 0 {name=p6 lab=vss sim_pinnumber=6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MBLD[1:2]
 w=50u
@@ -42,7 +42,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MCS[1:8]
-w=75u
+w=72u
 l=0.45u
 ng=8
 m=1

@@ -7,7 +7,7 @@ E {}
 T {elbal_fb} -440 -300 0 0 0.5 0.5 {}
 T {0.6 pF coupling from outp} -150 -115 0 1 0.3 0.3 {}
 T {52 kohm: corner 5 MHz with CF} -150 105 0 1 0.3 0.3 {}
-T {gmF 0.7 mS at 0.16 mA} 90 -45 0 0 0.3 0.3 {}
+T {gmF 0.4 mS at 75 uA: half the first cut, input C} 90 -45 0 0 0.3 0.3 {}
 T {same as CF} 350 -115 0 1 0.3 0.3 {}
 T {same as RF} 350 50 0 1 0.3 0.3 {}
 T {dummy, MF gate load on outn} 590 -45 0 0 0.3 0.3 {}
@@ -54,7 +54,7 @@ body=vss
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MF
-w=5u
+w=2.5u
 l=0.45u
 ng=1
 m=1
@@ -78,7 +78,7 @@ body=vss
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MFd
-w=5u
+w=2.5u
 l=0.45u
 ng=1
 m=1
