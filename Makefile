@@ -4,22 +4,34 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := tran sparam noise balance p1db stab
+CROSSINGS := ss_cold_hi ff_hot_lo ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf fs
+CROSSING_BENCHES := dcop sparam noise balance tran
+# make run SIM_ARGS=--schematic runs every corner on the schematic
+SIM_ARGS := --corner tt
+PYTHON_STAMP := build/python-packages.stamp
 
-.PHONY: all run test notes plots clean
+.PHONY: all run test notes crossings plots clean
 all: netlist
 
 include mk/netlist.mk
 
-# Benches at the typical corner, then the results table
-run: netlist
+# Install the pinned Python packages where they are missing
+$(PYTHON_STAMP): requirements.txt
+	@mkdir -p $(@D)
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	@touch $@
+
+# Benches at the typical corner, then one table of their rows
+run: $(PYTHON_STAMP) netlist
+	@rm -rf build/signoff/elbal.sim.*
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench"; \
-	  signoff sim signoff/elbal.toml $$bench --corner tt || exit 1; \
+	  signoff sim signoff/elbal.toml $$bench $(SIM_ARGS) || exit 1; \
 	done
-	@cat build/signoff/elbal.sim.*/spec/table.md
+	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
-test: netlist
+test: $(PYTHON_STAMP) netlist
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -28,16 +40,27 @@ test: netlist
 	done
 
 # Operating point and noise shares for the design notes
-notes: netlist
+notes: $(PYTHON_STAMP) netlist
 	@for corner in tt slow_hot slow_cold fast_cold; do \
-	  signoff sim signoff/elbal.toml dcop --corner $$corner || exit 1; \
+	  signoff sim signoff/elbal.toml dcop --corner $$corner --schematic || exit 1; \
 	done
 	@for corner in tt slow_hot; do \
-	  signoff sim signoff/elbal.toml noise_devices --corner $$corner || exit 1; \
+	  signoff sim signoff/elbal.toml noise_devices --corner $$corner --schematic || exit 1; \
 	done
 
+# Shortest benches at the crossings of the ranges, on the schematic, outside CI
+crossings: $(PYTHON_STAMP) netlist
+	@rm -f build/crossings.txt
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings/elbal_crossings.toml $$bench --corner $$corner --schematic --samples 0 \
+	      | tee -a build/crossings.txt || exit 1; \
+	  done; \
+	done
+	@echo "crossings: results in build/crossings.txt"
+
 # Datasheet plots from the last sign-off run (make test first)
-plots:
+plots: $(PYTHON_STAMP)
 	python3 doc/plots.py
 
 clean:

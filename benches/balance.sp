@@ -19,9 +19,9 @@ xdut in outp outn iref vddi 0 elbal
 set wr_singlescale
 set wr_vecnames
 
-* branch currents at the operating point
+* branch current ratio at the operating point, from the drops across equal loads
 op
-let dc_irln_over_irlp = @n.xdut.xcasc.xrln.nr1[ibody] / @n.xdut.xcasc.xrlp.nr1[ibody]
+let dc_irln_over_irlp = (v(vddi) - v(outn)) / (v(vddi) - v(outp))
 print dc_irln_over_irlp
 
 ac lin 1 860meg 860meg

@@ -17,7 +17,7 @@ xdut in outp outn iref vddi 0 elbal
 
 .control
 op
-print v(in) v(outp) v(outn) v(xdut.dcg) v(xdut.x) v(xdut.dbld) v(xdut.vb_cas)
+print v(in) v(outp) v(outn) v(vddi) v(xdut.dcg) v(xdut.x) v(xdut.dbld) v(xdut.vb_cas) v(xdut.vb_casn)
 
 * small-signal parameters of one device of each group
 show n.xdut.xcasc.xma[1].nsg13_hv_nmos : ids gm gmb gds vds vdss

@@ -18,21 +18,18 @@ cloadn outn 0 0.25p
 
 xdut in outp outn iref vddi 0 elbal
 
-.save v(in) v(outp) v(outn) v(vsup) i(vdd)
-.save @n.xdut.xcasc.xrlp.nr1[ibody] @n.xdut.xcasc.xrln.nr1[ibody] @n.xdut.xcasc.xrbld.nr1[ibody]
+.save v(in) v(outp) v(outn) v(vsup) v(vddi) v(xdut.dbld) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 3.07u 0 50p uic
 let isup = -i(vdd)
-let irlp = abs(@n.xdut.xcasc.xrlp.nr1[ibody])
-let irln = abs(@n.xdut.xcasc.xrln.nr1[ibody])
-let irbld = abs(@n.xdut.xcasc.xrbld.nr1[ibody])
 
-
-
-
-wrdata tran.dat in outp outn vsup isup irlp irln irbld
+* drops across the loads, which are cut from the same segments
+let vrlp = v(vddi) - v(outp)
+let vrln = v(vddi) - v(outn)
+let vrbld = v(vddi) - v(xdut.dbld)
+wrdata tran.dat in outp outn vsup isup vrlp vrln vrbld
 .endc
 .end

@@ -1,12 +1,23 @@
 Design notes
 ============
 
-The first cut runs 1.8 mA in each output branch: MCG and the sink on the CG side, MCS with 3.6 mA split between MB and MBLD on the CS side. Every figure in these notes is from the schematic. The run that made it is named beside it: ``make notes`` runs ``dcop`` and ``noise_devices``, ``make test`` the sign-off.
+Elbal runs about 1.8 mA in each output branch: MCG and the sink on the CG side, MCS with 3.6 mA split between MB and MBLD on the CS side. Every figure in these notes names the run that made it and the netlist it came from. ``make notes`` runs ``dcop`` and ``noise_devices`` on the schematic, ``make crossings`` runs the shortest benches at the crossings on the schematic, and ``make test`` runs the sign-off on the extracted layout.
+
+Bias
+----
+
+Every current comes from ``iref``. The sink replica MSR sets ``vb_sink``, and MX, stacked on it, lifts the ``iref`` pin to 2.2 to 2.6 V. A copy of one sink finger (MN1, over RN1 built from the same rppd units as RSINK) feeds the PMOS mirror, and its cascode MN1C, gated from ``iref``, holds its drain near the level of ``in``. So the mirror's reference follows the sink current. The mirror feeds three replicas:
+
+- MCGR over RINR sets ``vg_cg`` and so the DC level of ``in``, and MFR on the same node sets ``vg_f``.
+- The stacked pair MBR over MCSR (one MB finger over four MCS fingers) sets ``vg_cs`` and ``vb_casn``. MCS then sees the replica's gate, drain and bulk voltages, and the CS current is 16 times the replica current.
+- MAR over RCAS sets ``vb_cas`` for MA.
+
+The reference current source must leave the ``iref`` pin 0.4 V below ``vdd`` at 3.0 V.
 
 Operating point
 ---------------
 
-``make notes`` (bench ``dcop``) gives these levels. The output resistance of each cascode is computed from the small-signal parameters at the operating point, with the 75 ohm source at ``in`` for MA and MCS with the source of MBLD at ``x`` for MB.
+``make notes`` (bench ``dcop``, schematic) gives these levels. The branch ratio is taken from the drops across RLn and RLp, which are cut from the same segments. The margin is Vds - Vdsat of one device of each group.
 
 .. list-table::
    :header-rows: 1
@@ -15,119 +26,262 @@ Operating point
      - ``in`` (V)
      - ``dcg`` (V)
      - ``x`` (V)
-     - MA rout (kohm)
-     - MB rout (kohm)
+     - I(RLn)/I(RLp)
+     - MCG margin (V)
+     - MCS margin (V)
+     - Sink margin (V)
+     - MA margin (V)
      - MB rout / RLe
-     - Sink Vds - Vdsat (V)
    * - tt
-     - 0.783
-     - 1.345
-     - 1.346
-     - 238
-     - 12.4
-     - 35
-     - 0.14
+     - 0.869
+     - 1.715
+     - 0.833
+     - 1.000
+     - 0.60
+     - 0.62
+     - 0.25
+     - 0.27
+     - 56
    * - slow_hot
-     - 0.835
-     - 1.182
-     - 1.205
-     - 53
-     - 8.4
-     - 22
-     - 0.11
+     - 0.954
+     - 1.394
+     - 0.883
+     - 0.991
+     - 0.16
+     - 0.65
+     - 0.26
+     - 0.14
+     - 39
    * - slow_cold
-     - 0.831
-     - 1.239
-     - 1.247
-     - 135
-     - 9.0
-     - 24
-     - 0.17
+     - 0.925
+     - 1.445
+     - 0.912
+     - 1.002
+     - 0.30
+     - 0.73
+     - 0.30
+     - 0.20
+     - 41
    * - fast_cold
-     - 0.721
-     - 1.253
-     - 1.244
-     - 367
-     - 15.8
-     - 48
-     - 0.15
+     - 0.777
+     - 2.028
+     - 0.778
+     - 1.008
+     - 1.04
+     - 0.60
+     - 0.23
+     - 0.41
+     - 60
 
-Both cascodes stay above 20 RLe at every corner. The DC level of ``in`` is 35 mV above the plan's 0.7 to 0.8 V window at the slow corners. The sink still keeps 0.11 V above its saturation voltage there, and MCG 0.07 V, so the window was not tightened in the first cut.
+MCG, MCS and the sink keep at least 0.15 V above Vdsat at every corner, and the branch currents agree within 1%. MA keeps 0.14 V at slow_hot, where ``vdd`` is 3.0 V and the loads drop 0.9 V. The output of MA stays far above 20 RLe at every corner, because its source sees the CG drain.
+
+Crossings
+---------
+
+``make crossings`` runs ``dcop``, ``sparam``, ``noise``, ``balance`` (no mismatch) and ``tran`` on the schematic at the crossings of the specification's ranges. Every block works at each of them, and every binding row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11 (dB)
+     - Gain (dB)
+     - NF (dB)
+     - Imbalance (dB)
+     - Phase error (deg)
+     - Transient gain (dB)
+     - Least margin (V)
+     - I(RLn)/I(RLp)
+   * - ss, 3.6 V, -40 C, wcs
+     - -9.85
+     - 19.60
+     - 3.44
+     - 0.11
+     - 0.75
+     - 20.49
+     - 0.31 (sink)
+     - 1.006
+   * - ff, 3.0 V, 85 C, bcs
+     - -10.05
+     - 16.86
+     - 5.08
+     - 0.56
+     - 2.34
+     - 17.32
+     - 0.19 (sink)
+     - 0.994
+   * - ss, 3.0 V, -40 C, bcs
+     - -10.06
+     - 18.55
+     - 3.74
+     - 0.22
+     - 2.39
+     - 19.15
+     - 0.21 (sink)
+     - 1.007
+   * - ss, 3.0 V, 85 C, bcs
+     - -10.29
+     - 16.47
+     - 5.08
+     - 0.43
+     - 3.30
+     - 17.04
+     - 0.18 (sink)
+     - 0.996
+   * - ff, 3.6 V, -40 C, wcs
+     - -9.37
+     - 20.01
+     - 3.46
+     - 0.17
+     - 0.06
+     - 20.90
+     - 0.32 (sink)
+     - 1.004
+   * - ff, 3.6 V, 85 C, wcs
+     - -9.90
+     - 17.85
+     - 4.87
+     - 0.06
+     - 0.24
+     - 18.66
+     - 0.29 (sink)
+     - 0.994
+   * - sf, 3.3 V, 27 C
+     - -10.14
+     - 18.18
+     - 4.28
+     - 0.22
+     - 1.60
+     - 18.86
+     - 0.25 (sink)
+     - 1.001
+   * - fs, 3.3 V, 27 C
+     - -9.95
+     - 18.36
+     - 4.29
+     - 0.24
+     - 1.28
+     - 19.02
+     - 0.25 (sink)
+     - 0.999
+
+The least margin is that of MCG, MCS and the sink. MA keeps 0.13 V at ff, 3.6 V, 85 C with wcs passives.
+
+Margin before drawing
+---------------------
+
+Before drawing, S11 was to reach -9.5 dB or less and the noise figure 5.0 dB or less on the schematic at every corner and crossing, so that the extracted layout keeps the rows. The first cut gave -8.36 dB (ff, 3.6 V, -40 C, wcs) and 5.01 dB (ss, 3.0 V, 85 C, bcs). Three attempts were recorded. The figures of the first cut and of attempts 1 and 2 come from ngspice runs of earlier schematics, with the benches' source and load, at the four corners and the eight crossings. Those of attempt 3 are the current tree's, from ``make crossings`` and ``make run SIM_ARGS=--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst S11 (dB)
+     - Worst NF (dB)
+   * - 1
+     - Bias rework for headroom and branch tracking alone
+     - -8.05 (ff, 3.6 V, -40 C, wcs)
+     - 5.24 (ss, 3.0 V, 85 C, bcs)
+   * - 2
+     - MF and MFd halved to 2.5 um, ``in`` raised for the sink's headroom
+     - -9.01 (ff, 3.6 V, -40 C, wcs)
+     - 5.05 (ss, 3.0 V, 85 C, bcs)
+   * - 3
+     - MA at L 0.6 um, RL 500 ohm, MCS 8 x 72 um, CPHASE 10 x 10 um
+     - -9.37 (ff, 3.6 V, -40 C, wcs)
+     - 5.08 (ss, 3.0 V, 85 C, bcs, and ff, 3.0 V, 85 C)
+
+At the four corners of the locked limits, both margins are met on the schematic (S11 -9.62 dB and NF 4.89 dB at worst, ``make run SIM_ARGS=--schematic``). At the crossings, S11 misses its margin by 0.13 dB at one and the noise figure by 0.08 dB at two. The core was drawn anyway.
+
+Two other changes were simulated and dropped. A plain rppd sink of about 390 ohm took 0.18 pF off the input at 860 MHz but raised the noise figure at tt from 4.10 to 4.19 dB, because the sink's resistance then stands beside the source and upsets the cancellation. A faster CF and RF corner (about 100 MHz) made MF's current lead and took 0.2 pF off the input, but RF's noise raised the largest noise figure at tt from 4.29 to 4.54 dB.
+
+The input capacitance is the limit. MCS with its Miller term accounts for about 1.0 pF of the 1.75 pF seen at 860 MHz (tt), and the thick-oxide devices give no more transconductance per capacitance. The S11 stretch row (-10 dB at the worst corner) stays missed for this reason.
 
 Noise by device
 ---------------
 
-``make notes`` (bench ``noise_devices``) gives each group's share of F - 1, as the square of its output noise over that of the source.
+``make notes`` (bench ``noise_devices``, schematic) gives each group's share of F - 1, as the square of its output noise over that of the source.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - tt, 454 MHz
+     - tt, 48 MHz
      - tt, 860 MHz
      - slow_hot, 860 MHz
    * - MCS
-     - 0.44
+     - 0.50
      - 0.54
-     - 0.70
+     - 0.68
    * - RSINK and MSINK
-     - 0.28
-     - 0.29
-     - 0.32
-   * - RLp and RLn
+     - 0.30
      - 0.30
      - 0.33
-     - 0.44
+   * - RLp and RLn
+     - 0.31
+     - 0.36
+     - 0.45
    * - MB and MBLD
-     - 0.21
-     - 0.30
-     - 0.40
+     - 0.23
+     - 0.34
+     - 0.43
+   * - RCS
+     - 0.11
+     - 0.01
+     - 0.02
+   * - Bias network
+     - 0.10
+     - 0.00
+     - 0.00
    * - MF
-     - 0.05
-     - 0.05
-     - 0.05
+     - 0.03
+     - 0.02
+     - 0.02
    * - F - 1, all devices
-     - 1.34
-     - 1.62
-     - 2.10
+     - 1.60
+     - 1.68
+     - 2.08
 
-The noise figure at tt is 4.19 dB at 860 MHz against the plan's 3.6 dB, and at slow_hot 4.92 dB against its 4.6 dB. The difference is the CS device: its share is 0.44 to 0.54 against the budget's 0.37, because the hv devices reach only gm/Id 9 at this width and the kit's model adds gate and substrate resistance noise. The loads are 0.30 against 0.15 for the same reason, since gcg is 15.5 mS rather than 18 mS. RCS adds 0.10 at 48 MHz, where CIN no longer shorts it to ``in``. The binding row (5.5 dB) holds at every corner. The stretch row (4 dB at tt) is missed and listed.
-
-Against the plan
-----------------
-
-Where the first cut differs from the plan by more than its budget:
-
-- Gain at 860 MHz is 18.5 dB at tt and 17.1 dB at slow_hot, against 19 and 16 dB. The tt figure is within half a decibel.
-- S11 is -8.8 dB at tt and -8.5 dB at worst, against about -10 dB. The input admittance in the ``sparam`` data of the sign-off run gives 1.2 pF at 48 MHz and 2.0 to 2.2 pF from 500 to 860 MHz at tt, because the current that MF injects lags with the output pole. The binding row (-8 dB) holds.
-- The input 1 dB compression point is -3.9 dBm at tt against the plan's -20 dBm. The square law of MCS makes mostly second-order products, which cancel in the differential output and do not compress the fundamental.
-- The branch currents agree within 0.2% at tt (``tran``), but I(RLn)/I(RLp) is 0.95 at slow_hot, 0.97 at slow_cold and 1.03 at fast_cold, outside the plan's 1% budget. The CS current comes from a PMOS mirror and the CG current from the NMOS sink, and the two track differently over the corners. Gain imbalance is still 0.75 dB at worst with mismatch. This is left for the corner stage.
+The bias network adds 0.10 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS. The noise figure at tt is 4.29 dB against the stretch row's 4 dB, which stays missed.
 
 Failures met on the way
 -----------------------
 
-The figures in this section are from runs of earlier netlists on the schematic, made with ngspice at tt while the design moved, and the current tree does not reproduce them. Where a bench of the project made them, it is named.
+The figures in this section are from runs of earlier netlists on the schematic, made with ngspice while the design moved, and the current tree does not reproduce them. Where a bench of the project made them, it is named.
 
 Gate resistance noise of MCS
-  With MCS drawn as one 600 um device, its share of F - 1 was 1.0 at 500 MHz, of which 0.41 came from gate resistance and 0.30 from the substrate resistances, and channel noise only 0.25. The kit's hv model gives each instance a fixed 35 ohm gate resistance and a substrate resistance that falls with finger width. MCS was split into 8 instances of 75 um, MCG into 3 and the sink into 4, and the share fell to 0.44.
+  With MCS drawn as one 600 um device, its share of F - 1 was 1.0 at 500 MHz, of which 0.41 came from gate resistance and 0.30 from the substrate resistances, and channel noise only 0.25. The kit's hv model gives each instance a fixed 35 ohm gate resistance and a substrate resistance that falls with finger width. MCS was split into 8 instances, MCG into 3 and the sink into 4, and the share fell to 0.44.
 
 Sink in the triode region
-  The first sink (200 um, L = 1 um, 0.5 V across its degeneration) ran at Vds 0.29 V against Vdsat 0.36 V, so its output resistance at ``in`` fell to about 1.8 kohm. The sink became 4 x 75 um at L = 0.6 um and RSINK 212 ohm, which leaves 0.37 V across it at tt.
+  The first sink (200 um, L = 1 um, 0.5 V across its degeneration) ran at Vds 0.29 V against Vdsat 0.36 V, so its output resistance at ``in`` fell to about 1.8 kohm. The sink became 4 x 75 um with about 0.4 V across its degeneration.
 
 Replica currents
-  With a one-finger replica, MCS drew 4.15 mA instead of 3.6 mA, because the replica's drain sits at 0.8 V and MCS's at 1.35 V. The replica ratio was set from simulation. The MF replica, 0.5 um wide, set MF at 0.24 mA instead of 0.15 mA, and its feed current was cut to 12.5 uA.
+  With a one-finger replica, MCS drew 4.15 mA instead of 3.6 mA, because the replica's drain sat at 0.8 V and MCS's at 1.35 V. In the first cut the ratio was set from simulation, and the branch ratio I(RLn)/I(RLp) then moved from 0.95 (slow_hot) to 1.03 (fast_cold). The stacked replica now gives MCS and MCSR the same drain voltage, and the CS mirror ratio stays within 0.2% over the corners.
+
+Short resistor heads
+  With the sink copy MN1 degenerated by a long narrow resistor and the sink by a short wide one, the copy ratio moved by 5% over the corners, because the contact heads of rppd do not scale with the body. RSINK and RN1 are now built from one 2 x 6 um unit.
+
+Cascode bias at 3.0 V
+  With MP4 at L = 3 um, ``vb_cas`` reached 2.84 V at slow_hot and MP4 fell into its triode region, so MCG kept only 0.07 V above Vdsat. MP4 is now 1 um long, and MA 0.6 um long, which lowers its Vgs by about 0.1 V.
+
+A bias that did not start
+  The first version of the new bias gated MN1C from ``vg_cg``, which the mirror itself drives. The operating point converged, but in the power-up transient every current stayed at zero (``tran`` at tt: ``in`` at 0.2 mV after 3 us). MN1C is now gated from the ``iref`` pin, which MX lifts, so no loop remains in the bias. ``make crossings`` runs ``tran`` from 0 V at every crossing, and every one powers up.
+
+Gain balance with a wider MA
+  MA at 2 x 75 um gave MCG its headroom but loaded ``outp`` with more drain capacitance than MB puts on ``outn``, and the imbalance at slow_hot reached 1.04 dB without mismatch. MA went back to 2 x 50 um at L = 0.6 um.
 
 Gain and phase balance
-  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, but the faster ``dcg`` node then put ``outp`` 5.5 deg ahead at 860 MHz. CTRIM (150 fF at ``dcg``) matches the ``dcg`` time constant to that of ``x``, leaving 0.3 deg, and MCG was set to 3 x 64 um, leaving 0.07 dB (``balance`` without mismatch).
+  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, and the capacitor at ``dcg`` (now CPHASE, 10 x 10 um) matches the ``dcg`` time constant to that of ``x``.
 
 Mismatch of the CS replica
-  With a 9.8 um replica for MCS, the gain imbalance reached 1.01 dB in 30 mismatch samples at tt (``signoff sim`` of ``balance``), and the branch currents spread by 3.4% (one sigma). The replica became four fingers of 9.8 um at 200 uA, and the worst sample fell to 0.37 dB.
+  With a 9.8 um replica for MCS, the gain imbalance reached 1.01 dB in 30 mismatch samples at tt (``signoff sim`` of ``balance``), and the branch currents spread by 3.4% (one sigma). The replica became four MCS fingers, and the worst sample fell to 0.37 dB.
 
 Power-up settling
-  The ``tran`` bench and its post script found the circuit unsettled at 2 us in the first cut: ``in`` moved 3.6 mV and I(RLn) 5.8% over the last 200 ns. The MCS gate recovers through RCS and CIN (20.7 kohm and 15 pF, 0.3 us) after CIN lifts it at power-up, and the bias decoupling recovers from its own start-up overshoot over about 0.3 us. RCS was cut to 5.3 kohm (80 ns), which still adds only 0.10 to F - 1 at 48 MHz, and the tone was moved to 3 us. In the ``tran`` data of the sign-off run at tt, the load currents then move less than 0.02% and ``in`` 9 uV over the settling window.
+  The ``tran`` bench and its post script found the first cut unsettled at 2 us: ``in`` moved 3.6 mV and I(RLn) 5.8% over the last 200 ns. RCS was cut to 5.3 kohm (80 ns with CIN) and the tone moved to 3 us.
 
 Source temperature in .noise
   ngspice 45 takes a resistor's own ``temp`` as an offset from tnom (27 C), not as a temperature, so ``temp=16.85`` put the source at 317 K. The noise benches use ``temp=-10.15``, which gives 290 K at every corner. The ``noise`` post script reads the source temperature back from the source's own output noise and fails unless it is 290 K within 1 K.
 
 Stability case of the review
-  MF fifteen times wider did not make the loop ring (ring_ratio 0.019 at worst in the sign-off run's planted case), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. A second case (``mf_wide_fed``) grows the sink to carry MF's current, and the loop then latches (ring_ratio 5.0 at 75 ohm, tt), which the stability row catches.
+  MF fifteen times wider did not make the loop ring in the first cut (ring_ratio 0.019 at worst), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. A second case (``mf_wide_fed``) grows the sink to carry MF's current, and the loop then latches, which the stability row catches.

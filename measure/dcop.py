@@ -10,6 +10,9 @@ from measure.errors import MeasureError
 
 SHOWN = ("ma", "mb", "mbld", "mcg", "mcs", "msink", "mf")
 PARAMETERS = ("ids", "gm", "gmb", "gds", "vds", "vdss")
+HEADROOM = ("mcg", "mcs", "msink", "ma", "mb", "mbld")
+# the devices that must keep 0.15 V above Vdsat at every corner
+HEADROOM_GUARDED = ("mcg", "mcs", "msink")
 IN_BAND_SOURCE_OHM = 75.0
 
 
@@ -64,7 +67,7 @@ def measure_dcop(text, netlist_text, load_ohm):
         if missing:
             raise MeasureError(f"{key} lacks {', '.join(missing)}")
         devices[key] = values
-    for node in ("in", "outp", "outn", "dcg", "x"):
+    for node in ("in", "outp", "outn", "dcg", "x", "vddi"):
         if node not in levels:
             raise MeasureError(f"no level printed for {node}")
     counts = {
@@ -110,7 +113,20 @@ def measure_dcop(text, netlist_text, load_ohm):
     result.figure("rout_mb_over_rle", rout_mb / rle)
     result.figure("gcg_ms", mcg["gm"] * 1e3)
     result.figure("gmcs_ms", devices["mcs"]["gm"] * counts["mcs"] * 1e3)
-    result.figure("sink_vds_margin_v", devices["msink"]["vds"] - devices["msink"]["vdss"])
+    # headroom above saturation
+    margins = {key: devices[key]["vds"] - devices[key]["vdss"] for key in HEADROOM}
+    for key, margin in margins.items():
+        result.figure(f"{key}_vds_margin_v", margin)
+    tightest = min(HEADROOM_GUARDED, key=margins.get)
+    result.note(f"tightest headroom: {tightest}, {margins[tightest]:.3g} V above Vdsat")
+    result.figure("headroom_min_v", margins[tightest])
+
+    # branch currents from the drops across equal loads
+    drop_p = levels["vddi"] - levels["outp"]
+    drop_n = levels["vddi"] - levels["outn"]
+    if not drop_p > 0 or not drop_n > 0:
+        raise MeasureError(f"load drops {drop_p:.4g} V and {drop_n:.4g} V must be positive")
+    result.figure("irln_over_irlp", drop_n / drop_p)
     return result
 
 

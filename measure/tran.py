@@ -12,10 +12,11 @@ from measure.tone import check_time, fundamental, require_span
 
 IN_SETTLED_V = 1e-3
 LOAD_SETTLED_FRACTION = 0.01
-LOAD_MIN_CURRENT_A = 1e-6
+LOAD_MIN_DROP_V = 1e-3
 RATIO_FLOOR = 1e-6
 IN_MIN_AMPLITUDE_V = 1e-12
-LOAD_CURRENTS = ("irlp", "irln", "irbld")
+# drops across RLp, RLn and RBLD, which are cut from the same segments
+LOAD_DROPS = ("vrlp", "vrln", "vrbld")
 
 
 def window_stats(time, signal, start, stop):
@@ -42,12 +43,12 @@ def settling_problems(time, columns, start, stop):
             f"in moved {in_swing * 1e3:.4g} mV peak-to-peak"
             f" (limit {IN_SETTLED_V * 1e3:g} mV)"
         )
-    for name in LOAD_CURRENTS:
+    for name in LOAD_DROPS:
         mean, swing = window_stats(time, columns[name], start, stop)
-        if not mean > LOAD_MIN_CURRENT_A:
+        if not mean > LOAD_MIN_DROP_V:
             problems.append(
-                f"{name} mean {mean * 1e6:.4g} uA is not above"
-                f" {LOAD_MIN_CURRENT_A * 1e6:g} uA"
+                f"{name} mean {mean * 1e3:.4g} mV is not above"
+                f" {LOAD_MIN_DROP_V * 1e3:g} mV"
             )
         elif not swing < LOAD_SETTLED_FRACTION * mean:
             problems.append(
@@ -71,7 +72,7 @@ def measure_tran(
     measure_cycles=20,
 ):
     """Figures of a tran.dat table."""
-    names = ("in", "outp", "outn", "vsup", "isup") + LOAD_CURRENTS
+    names = ("in", "outp", "outn", "vsup", "isup") + LOAD_DROPS
     time = check_time(real_column(table, "time"), "tran")
     columns = {name: real_column(table, name) for name in names}
     if settle_window <= 0:
@@ -102,10 +103,10 @@ def measure_tran(
 
     in_dc = mean(columns["in"])
     power = mean(columns["vsup"] * columns["isup"])
-    irlp = mean(columns["irlp"])
+    vrlp = mean(columns["vrlp"])
     result.note(
-        "settled: load currents "
-        + ", ".join(f"{name} {mean(columns[name]) * 1e3:.4g} mA" for name in LOAD_CURRENTS)
+        "settled: load drops "
+        + ", ".join(f"{name} {mean(columns[name]) * 1e3:.5g} mV" for name in LOAD_DROPS)
     )
 
     # fundamentals
@@ -129,8 +130,9 @@ def measure_tran(
     result.figure("gain_n_db", decibels(amplitude["outn"] / amplitude["in"]))
     result.figure("power_mw", power * 1e3)
     result.figure("in_dc_v", in_dc)
-    result.figure("irln_over_irlp", mean(columns["irln"]) / irlp)
-    result.figure("irbld_over_irlp", mean(columns["irbld"]) / irlp)
+    # equal resistors, so the drops give the current ratios
+    result.figure("irln_over_irlp", mean(columns["vrln"]) / vrlp)
+    result.figure("irbld_over_irlp", mean(columns["vrbld"]) / vrlp)
     return result
 
 

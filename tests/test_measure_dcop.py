@@ -30,7 +30,7 @@ def block(name, ids=1e-3, gm=4e-3, gmb=1e-3, gds=1e-4, vds=1.0, vdss=0.3):
 
 def log(order=("xcasc.xma[1]", "xcasc.xmb[1]", "xcs.xmbld[1]", "xcg.xmcg[1]", "xcs.xmcs[1]", "xcg.xmsink[1]", "xfb.xmf"),
         **changes):
-    text = "v(in) = 7.8e-01\nv(outp) = 2.3\nv(outn) = 2.3\nv(xdut.dcg) = 1.35\nv(xdut.x) = 1.34\n"
+    text = "v(in) = 7.8e-01\nv(outp) = 2.3\nv(outn) = 2.4\nv(vddi) = 3.3\nv(xdut.dcg) = 1.35\nv(xdut.x) = 1.34\n"
     return text + "".join(block(name, **changes.get(name, {})) for name in order)
 
 
@@ -48,7 +48,29 @@ def test_figures_from_log():
     assert found["rout_mb_kohm"] == pytest.approx(cascode_rout(10e3, 5e-3, below) / 1e3)
     # two MCG in the netlist
     assert found["gcg_ms"] == pytest.approx(10.0)
-    assert found["sink_vds_margin_v"] == pytest.approx(0.7)
+    assert found["msink_vds_margin_v"] == pytest.approx(0.7)
+    # drops 1.0 V on outp and 0.9 V on outn
+    assert found["irln_over_irlp"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("tight, other", [("xcg.xmcg[1]", "xcg.xmsink[1]"), ("xcg.xmsink[1]", "xcg.xmcg[1]")])
+def test_headroom_minimum_picks_the_tightest(tight, other):
+    changes = {tight: {"vds": 0.42}, other: {"vds": 0.55}}
+    found = measure_dcop(log(**changes), NETLIST, 556.0).figures
+    assert found["headroom_min_v"] == pytest.approx(0.12)
+    key = tight.split(".x")[-1].removesuffix("[1]")
+    assert found[f"{key}_vds_margin_v"] == pytest.approx(0.12)
+
+
+def test_cascode_headroom_not_in_the_minimum():
+    found = measure_dcop(log(**{"xcasc.xma[1]": {"vds": 0.35}}), NETLIST, 556.0).figures
+    assert found["ma_vds_margin_v"] == pytest.approx(0.05)
+    assert found["headroom_min_v"] == pytest.approx(0.7)
+
+
+def test_missing_supply_level_fails():
+    with pytest.raises(MeasureError, match="vddi"):
+        measure_dcop(log().replace("v(vddi) = 3.3\n", ""), NETLIST, 556.0)
 
 
 def test_larger_gds_gives_lower_rout():

@@ -17,7 +17,7 @@ OMEGA = 2 * math.pi * FREQ
 
 
 def tran_columns(in_amp=0.01, outp_amp=0.03, outn_amp=0.028, in_ramp=0.0,
-                 irln_drift=0.0, stop=2.1e-6, seed=1):
+                 vrln_drift=0.0, stop=2.1e-6, seed=1):
     rng = np.random.default_rng(seed)
     coarse = np.arange(0, TONE_START, 0.5e-9)
     steps = rng.uniform(3e-12, 7e-12, int((stop - TONE_START) / 3e-12) + 10)
@@ -37,9 +37,9 @@ def tran_columns(in_amp=0.01, outp_amp=0.03, outn_amp=0.028, in_ramp=0.0,
         ("outn", 1.1 + tone(outn_amp, 0.1)),
         ("vsup", 3.3 * ones),
         ("isup", 0.012 * ones),
-        ("irlp", 2e-3 * ones),
-        ("irln", 2.2e-3 * (1 + irln_drift * ramp)),
-        ("irbld", 0.5e-3 * ones),
+        ("vrlp", 1.0 * ones),
+        ("vrln", 1.1 * (1 + vrln_drift * ramp)),
+        ("vrbld", 0.25 * ones),
     ]
 
 
@@ -96,7 +96,7 @@ def test_dead_output_gives_very_low_gain(tmp_path, run_measure, dead):
 
 @pytest.mark.parametrize(
     "options, fragment",
-    [({"in_ramp": 5e-3}, "in moved"), ({"irln_drift": 0.03}, "irln moved")],
+    [({"in_ramp": 5e-3}, "in moved"), ({"vrln_drift": 0.03}, "vrln moved")],
 )
 def test_unsettled_record_fails(tmp_path, run_measure, options, fragment):
     write_tran(tmp_path, **options)
@@ -114,11 +114,11 @@ def test_record_short_of_measuring_window(tmp_path):
 
 
 def test_missing_column(tmp_path, run_measure):
-    columns = [column for column in tran_columns() if column[0] != "irbld"]
+    columns = [column for column in tran_columns() if column[0] != "vrbld"]
     write_wrdata(tmp_path / "tran.dat", columns)
     done = run_measure("tran", "--dir", tmp_path)
     assert done.returncode == 1
-    assert "'irbld' missing" in done.stderr
+    assert "'vrbld' missing" in done.stderr
     assert figures(done.stdout) == {}
 
 
