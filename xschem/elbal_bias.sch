@@ -318,10 +318,10 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l72 sig_type=std_logic lab=vb_casn}
 C {lab_pin.sym} 1520 -170 3 0 {name=l73 sig_type=std_logic lab=vg_cs}
 C {lab_pin.sym} 1520 -200 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {one MB finger} 1570 -245 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -60 0 0 {name=MCSR
-w=36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -60 0 0 {name=MCSR[1:4]
+w=9u
 l=0.45u
-ng=4
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1520 -90 1 0 {name=l75 sig_type=std_logic lab=vg_cs}
 C {lab_pin.sym} 1480 -60 0 0 {name=l76 sig_type=std_logic lab=vg_cs}
 C {lab_pin.sym} 1520 -30 3 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -60 2 0 {name=l78 sig_type=std_logic lab=vss}
-T {MCS/16, same finger} 1570 -105 0 0 0.3 0.3 {}
+T {MCS/16, four devices for four mismatch draws} 1570 -105 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1450 250 0 0 {name=CCS
 model=cap_cmim
 w=20u
