@@ -60,7 +60,13 @@ crossings: $(PYTHON_STAMP) netlist
 	@echo "crossings: results in build/crossings.txt"
 
 # Datasheet plots from the last sign-off run (make test first)
-plots: $(PYTHON_STAMP)
+PLOT_STAMP := build/plot-packages.stamp
+$(PLOT_STAMP): doc/requirements.txt
+	@mkdir -p $(@D)
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	@touch $@
+
+plots: $(PYTHON_STAMP) $(PLOT_STAMP)
 	python3 doc/plots.py
 
 clean:

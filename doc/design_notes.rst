@@ -34,46 +34,46 @@ Operating point
      - MB rout / RLe
    * - tt
      - 0.869
-     - 1.715
-     - 0.833
+     - 1.718
+     - 0.834
      - 1.000
-     - 0.60
-     - 0.62
+     - 0.61
+     - 0.63
      - 0.25
-     - 0.27
-     - 56
+     - 0.36
+     - 61
    * - slow_hot
-     - 0.954
-     - 1.394
-     - 0.883
+     - 0.955
+     - 1.399
+     - 0.885
      - 0.991
      - 0.16
      - 0.65
      - 0.26
-     - 0.14
-     - 39
+     - 0.23
+     - 46
    * - slow_cold
-     - 0.925
-     - 1.445
-     - 0.912
+     - 0.926
+     - 1.449
+     - 0.913
      - 1.002
-     - 0.30
+     - 0.31
      - 0.73
      - 0.30
-     - 0.20
-     - 41
+     - 0.30
+     - 46
    * - fast_cold
      - 0.777
-     - 2.028
-     - 0.778
-     - 1.008
-     - 1.04
+     - 2.030
+     - 0.779
+     - 1.009
+     - 1.05
      - 0.60
      - 0.23
-     - 0.41
-     - 60
+     - 0.49
+     - 65
 
-MCG, MCS and the sink keep at least 0.15 V above Vdsat at every corner, and the branch currents agree within 1%. MA keeps 0.14 V at slow_hot, where ``vdd`` is 3.0 V and the loads drop 0.9 V. The output of MA stays far above 20 RLe at every corner, because its source sees the CG drain.
+MCG, MCS and the sink keep at least 0.15 V above Vdsat at every corner, and the branch currents agree within 1%. MA keeps 0.23 V at slow_hot, where ``vdd`` is 3.0 V and the loads drop 0.85 V. The output of MA stays far above 20 RLe at every corner, because its source sees the CG drain.
 
 Crossings
 ---------
@@ -93,84 +93,84 @@ Crossings
      - Least margin (V)
      - I(RLn)/I(RLp)
    * - ss, 3.6 V, -40 C, wcs
-     - -9.85
-     - 19.60
-     - 3.44
-     - 0.11
-     - 0.75
-     - 20.49
+     - -9.94
+     - 19.19
+     - 3.48
+     - 0.03
+     - 1.01
+     - 19.96
      - 0.31 (sink)
      - 1.006
    * - ff, 3.0 V, 85 C, bcs
-     - -10.05
-     - 16.86
-     - 5.08
-     - 0.56
-     - 2.34
-     - 17.32
+     - -10.13
+     - 16.42
+     - 5.15
+     - 0.65
+     - 2.79
+     - 16.77
      - 0.19 (sink)
      - 0.994
    * - ss, 3.0 V, -40 C, bcs
-     - -10.06
-     - 18.55
-     - 3.74
-     - 0.22
-     - 2.39
-     - 19.15
+     - -10.15
+     - 18.08
+     - 3.81
+     - 0.25
+     - 2.52
+     - 18.60
      - 0.21 (sink)
-     - 1.007
+     - 1.008
    * - ss, 3.0 V, 85 C, bcs
-     - -10.29
-     - 16.47
-     - 5.08
-     - 0.43
-     - 3.30
-     - 17.04
+     - -10.37
+     - 16.01
+     - 5.16
+     - 0.47
+     - 3.50
+     - 16.48
      - 0.18 (sink)
      - 0.996
    * - ff, 3.6 V, -40 C, wcs
-     - -9.37
-     - 20.01
-     - 3.46
-     - 0.17
-     - 0.06
-     - 20.90
+     - -9.46
+     - 19.62
+     - 3.49
+     - 0.01
+     - 0.61
+     - 20.37
      - 0.32 (sink)
      - 1.004
    * - ff, 3.6 V, 85 C, wcs
-     - -9.90
-     - 17.85
-     - 4.87
-     - 0.06
-     - 0.24
-     - 18.66
+     - -9.98
+     - 17.51
+     - 4.90
+     - 0.32
+     - 0.59
+     - 18.12
      - 0.29 (sink)
      - 0.994
    * - sf, 3.3 V, 27 C
-     - -10.14
-     - 18.18
-     - 4.28
-     - 0.22
-     - 1.60
-     - 18.86
+     - -10.22
+     - 17.75
+     - 4.34
+     - 0.30
+     - 1.92
+     - 18.32
      - 0.25 (sink)
      - 1.001
    * - fs, 3.3 V, 27 C
-     - -9.95
-     - 18.36
-     - 4.29
-     - 0.24
-     - 1.28
-     - 19.02
+     - -10.03
+     - 17.95
+     - 4.34
+     - 0.34
+     - 1.71
+     - 18.48
      - 0.25 (sink)
      - 0.999
 
-The least margin is that of MCG, MCS and the sink. MA keeps 0.13 V at ff, 3.6 V, 85 C with wcs passives.
+The least margin is that of MCG, MCS and the sink. MA keeps 0.23 V at ff, 3.6 V, 85 C with wcs passives.
 
 Margin before drawing
 ---------------------
 
-Before drawing, S11 was to reach -9.5 dB or less and the noise figure 5.0 dB or less on the schematic at every corner and crossing, so that the extracted layout keeps the rows. The first cut gave -8.36 dB (ff, 3.6 V, -40 C, wcs) and 5.01 dB (ss, 3.0 V, 85 C, bcs). Three attempts were recorded. The figures of the first cut and of attempts 1 and 2 come from ngspice runs of earlier schematics, with the benches' source and load, at the four corners and the eight crossings. Those of attempt 3 are the current tree's, from ``make crossings`` and ``make run SIM_ARGS=--schematic``.
+Before drawing, S11 was to reach -9.5 dB or less and the noise figure 5.0 dB or less on the schematic at every corner and crossing, so that the extracted layout keeps the rows. The first cut gave -8.36 dB (ff, 3.6 V, -40 C, wcs) and 5.01 dB (ss, 3.0 V, 85 C, bcs). Three attempts were recorded. The figures of the first cut and of attempts 1 and 2 come from ngspice runs of earlier schematics, with the benches' source and load, at the four corners and the eight crossings. Those of attempt 3 come from ``make crossings`` on the tree before RL was cut to 450 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ Before drawing, S11 was to reach -9.5 dB or less and the noise figure 5.0 dB or 
      - -9.37 (ff, 3.6 V, -40 C, wcs)
      - 5.08 (ss, 3.0 V, 85 C, bcs, and ff, 3.0 V, 85 C)
 
-At the four corners of the locked limits, both margins are met on the schematic (S11 -9.62 dB and NF 4.89 dB at worst, ``make run SIM_ARGS=--schematic``). At the crossings, S11 misses its margin by 0.13 dB at one and the noise figure by 0.08 dB at two. The core was drawn anyway.
+After the third attempt, RL went from 500 to 450 ohm for the gain balance at 3.0 V (R2 of the design review), which took the gain imbalance at slow_hot from 0.89 to 0.63 dB with mismatch and cost 0.07 dB of noise figure. With it, both margins are met on the schematic at the four corners of the locked limits (S11 -9.70 dB and NF 4.93 dB at worst, ``make run SIM_ARGS=--schematic``). At the crossings S11 misses its margin by 0.04 dB at one (-9.46 dB) and the noise figure by up to 0.16 dB at two (5.15 and 5.16 dB), both hot with fast passives (``make crossings``). The core was drawn anyway.
 
 Two other changes were simulated and dropped. A plain rppd sink of about 390 ohm took 0.18 pF off the input at 860 MHz but raised the noise figure at tt from 4.10 to 4.19 dB, because the sink's resistance then stands beside the source and upsets the cancellation. A faster CF and RF corner (about 100 MHz) made MF's current lead and took 0.2 pF off the input, but RF's noise raised the largest noise figure at tt from 4.29 to 4.54 dB.
 
@@ -211,25 +211,25 @@ Noise by device
      - tt, 860 MHz
      - slow_hot, 860 MHz
    * - MCS
-     - 0.50
-     - 0.54
-     - 0.68
+     - 0.51
+     - 0.53
+     - 0.66
    * - RSINK and MSINK
      - 0.30
      - 0.30
      - 0.33
    * - RLp and RLn
-     - 0.31
-     - 0.36
-     - 0.45
-   * - MB and MBLD
-     - 0.23
      - 0.34
-     - 0.43
+     - 0.40
+     - 0.50
+   * - MB and MBLD
+     - 0.24
+     - 0.33
+     - 0.42
    * - RCS
-     - 0.11
+     - 0.12
      - 0.01
-     - 0.02
+     - 0.01
    * - Bias network
      - 0.10
      - 0.00
@@ -239,11 +239,11 @@ Noise by device
      - 0.02
      - 0.02
    * - F - 1, all devices
-     - 1.60
-     - 1.68
-     - 2.08
+     - 1.64
+     - 1.72
+     - 2.11
 
-The bias network adds 0.10 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS. The noise figure at tt is 4.29 dB against the stretch row's 4 dB, which stays missed.
+The bias network adds 0.10 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS. The noise figure at tt is 4.34 dB against the stretch row's 4 dB, which stays missed.
 
 Failures met on the way
 -----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. Each row below gives the failing case, its severity, the fix, and the test or run of this project that covers it. Figures are from the schematic, in the sign-off run of ``make test`` unless another run is named.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With MBLD drained to ``vdd``, its larger drain voltage gave it 15 to 21% more current per width, so outn was 1.0 to 1.5 dB low.
      - Blocks gain_imbalance.
      - RBLD from ``vdd`` to MBLD's drain, cut from the same rppd as RLp and RLn, with N = 2.
-     - ``tran`` prints irln_over_irlp: 0.998 at tt. ``balance`` prints dc_irln_over_irlp for each mismatch sample. At the other corners the ratio is 0.95 to 1.03, outside the plan's 1% budget, while gain_imbalance is met. This is open for the corner stage (design notes).
+     - ``tran`` prints irln_over_irlp and ``balance`` prints dc_irln_over_irlp for each mismatch sample, both from the drops across the equal loads. Closed with C2.
    * - 3
      - MB's source sees only 1/gm of MBLD, so its output resistance loaded ``outn`` alone, costing 0.75 dB and 2.4 deg at 860 MHz.
      - Eats most of both balance margins.
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A schematic-only fault leaves an extracted cell unchanged, a 100 um detour on ``outp`` moves the phase too little to be caught, and a fault in the model's code is no circuit fault.
      - The faults check fails.
      - MBLD ratio patched in schematic and layout together, a 1 mm ``outp`` detour, and a bias swap caught by model_gain.
-     - Later stages: the three planted faults need the layout and the model, and stand in ``signoff/pending``.
+     - The planted faults ``mbld_ratio`` (gain_imbalance) and ``outp_route`` (phase_imbalance) in ``signoff/elbal.toml``, run by ``make test`` on the extracted layout. ``bias_swap`` needs the model and stands in ``signoff/pending``.
    * - 10
      - An AC-coupled loop with a loop gain above 1 latches in about 0.3 ns and then relaxes, and detrending the late window hid it.
      - The stability row cannot fail for this loop's failure.
@@ -67,3 +67,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Power row can pass falsely.
      - ``tran`` also requires I(RLn) and I(RBLD) to move less than 1% over the 200 ns before the tone.
      - The case held: at 2 us, tt, I(RLn) still moved 5.8% and ``in`` 3.6 mV. RCS was cut to 5.3 kohm and the tone moved to 3 us (design notes). ``test_unsettled_record_fails`` covers the drifting ``irln``.
+   * - C1
+     - MCG kept 0.07 V and the sink 0.11 V above Vdsat at the slow corners of the first cut, while MA and MB kept about 0.8 V.
+     - A corner or crossing can push MCG into triode, costing gain and balance.
+     - MB and MBLD take their gate from the CS replica, so ``x`` sits near 0.85 V and MA's level is free. MA is 0.6 um long, MP4 1 um, RL 450 ohm, the sink 0.45 um long, and ``in`` was raised to 0.87 V (tt).
+     - ``dcop`` prints each margin (``make notes`` at the four corners, ``make crossings`` at the eight crossings, schematic). MCG keeps 0.16 V at least (slow_hot), MCS 0.51 V and the sink 0.18 V (design notes).
+   * - C2
+     - I(RLn)/I(RLp) was 0.95 at slow_hot and 1.03 at fast_cold, because the CS replica's drain sat at its Vgs and its reference came from a PMOS mirror that did not see the sink.
+     - Unequal output levels and gains, moved by the resistor corner.
+     - The stacked replica MBR over MCSR gives MCS its own gate, drain and bulk voltages. The mirror's reference is a copy of one sink finger over RN1, built from RSINK's units, with its drain held near ``in``.
+     - ``dcop`` and ``tran`` print the ratio: 0.991 to 1.008 at the four corners and 0.994 to 1.007 at the crossings (``make notes``, ``make crossings``, schematic). The extracted figures are in ``tran`` of the sign-off run.
+   * - C3
+     - The first cut's input looked like 2.0 to 2.2 pF from 500 to 860 MHz, so S11 read -8.5 dB at the worst corner, and the noise figure kept 0.6 dB at slow_hot.
+     - The extracted layout could miss S11 or the noise figure.
+     - MF halved, RL 450 ohm, MCS 8 x 72 um, MA at L = 0.6 um. Three recorded attempts met the margins at the four corners but missed them at three crossings by up to 0.13 dB (design notes). The core was drawn anyway.
+     - ``sparam`` and ``noise`` at the corners (sign-off run, extracted) and at the crossings (``make crossings``, schematic).
+   * - C4
+     - A fixed capacitor was named CTRIM, while the specification allows no trim.
+     - Misleads a reader.
+     - Renamed CPHASE, after the phase balance of ``dcg``.
+     - Reading the netlist.
+   * - R1
+     - The changed plan gated MN1C from ``vg_cg``, which the mirror itself drives, so the bias had a state with every current at zero. The reviewer's sub-circuit stayed off after a 1 ms ramp at ss, -40 C.
+     - The main function at every corner. The plan claimed no self-biased loop.
+     - Found in simulation here as well (``tran`` at tt: ``in`` at 0.2 mV after 3 us) before the review reported. MN1C is gated from the ``iref`` pin, which MX lifts, so the bias has no loop left and needs no start-up device.
+     - ``tran`` powers up from 0 V at every corner of the sign-off run and at every crossing (``make crossings``).
+   * - R2
+     - The mismatch of the CS current copy was sigma 3.2% at tt, mostly MCSR (2.5%) and MCS (1.9%). With the changed plan's 0.6 dB of nominal imbalance at slow_hot, a 3-sigma sample could reach 1.1 dB.
+     - gain_imbalance.
+     - MCSR became four devices, so it takes four mismatch draws, and RL 450 ohm gives MA room at 3.0 V, which took the nominal imbalance at slow_hot from -0.6 to -0.3 dB.
+     - ``balance`` with 30 samples at each corner: 0.68 dB at worst on the schematic (``signoff sim signoff/elbal.toml balance --schematic``). The extracted figure is in the sign-off run.
+   * - R3
+     - The changed plan named no capacitor on ``vb_casn``. Without one, the bias devices' noise at ``outn`` was 45% of the source's at 860 MHz in the reviewer's sub-circuit.
+     - The noise figure and gain_imbalance.
+     - The schematic has CCASN (30 x 30 um) on ``vb_casn`` and CCS on ``vg_cs``. The plan text left them out.
+     - ``noise_devices`` (``make notes``, schematic): the bias network adds 0.004 to F - 1 at 860 MHz and 0.10 at 48 MHz (design notes).
+   * - R4
+     - MP4 is in its triode region at 3.0 V, so ``vb_cas`` and ``dcg`` follow ``vdd`` rather than the mirror (``dcg`` 1.39, 1.71 and 2.03 V at 3.0, 3.3 and 3.6 V).
+     - MCG's headroom at 3.0 V rests on MP4's drop.
+     - Kept. A level that follows ``vdd`` keeps MA's Vds steady, and MCG's headroom is shown where it is least.
+     - ``dcop`` margins at every corner and crossing (``make notes``, ``make crossings``): MCG keeps 0.16 V at slow_hot and 0.58 and 0.63 V at sf and fs. They are shown without mismatch.
