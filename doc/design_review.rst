@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - I(RLn)/I(RLp) was 0.95 at slow_hot and 1.03 at fast_cold, because the CS replica's drain sat at its Vgs and its reference came from a PMOS mirror that did not see the sink.
      - Unequal output levels and gains, moved by the resistor corner.
      - The stacked replica MBR over MCSR gives MCS its own gate, drain and bulk voltages. The mirror's reference is a copy of one sink finger over RN1, built from RSINK's units, with its drain held near ``in``.
-     - ``dcop`` and ``tran`` print the ratio: 0.991 to 1.008 at the four corners and 0.994 to 1.007 at the crossings (``make notes``, ``make crossings``, schematic). The extracted figures are in ``tran`` of the sign-off run.
+     - ``dcop`` and ``tran`` print the ratio: 0.991 to 1.009 at the four corners and 0.994 to 1.008 at the crossings (``make notes``, ``make crossings``, schematic). The extracted figures are in ``tran`` of the sign-off run.
    * - C3
      - The first cut's input looked like 2.0 to 2.2 pF from 500 to 860 MHz, so S11 read -8.5 dB at the worst corner, and the noise figure kept 0.6 dB at slow_hot.
      - The extracted layout could miss S11 or the noise figure.
