@@ -11,9 +11,10 @@ SIM_ARGS := --corner tt
 PYTHON_STAMP := build/python-packages.stamp
 
 .PHONY: all run test notes crossings plots clean
-all: netlist
+all: netlist layout
 
 include mk/netlist.mk
+include mk/layout.mk
 
 # Install the pinned Python packages where they are missing
 $(PYTHON_STAMP): requirements.txt
@@ -22,7 +23,7 @@ $(PYTHON_STAMP): requirements.txt
 	@touch $@
 
 # Benches at the typical corner, then one table of their rows
-run: $(PYTHON_STAMP) netlist
+run: $(PYTHON_STAMP) netlist layout
 	@rm -rf build/signoff/elbal.sim.*
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench"; \
@@ -31,7 +32,7 @@ run: $(PYTHON_STAMP) netlist
 	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
-test: $(PYTHON_STAMP) netlist
+test: $(PYTHON_STAMP) netlist layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -1,0 +1,19 @@
+# Drawn core
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout
+layout: build/gds/elbal.gds
+
+# Magic writes rppd without EXTBlock (111/0), so extblock.py adds it to the GDS.
+# Magic reads stdin after a failing script, hence /dev/null and the check for its closing message.
+build/gds/elbal.gds: layout/elbal.tcl layout/extblock.py $(NETLIST_DIR)/elbal.spice
+	@echo "layout elbal"
+	@mkdir -p build/layout build/gds
+	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/elbal.tcl \
+	  < /dev/null > build/layout/elbal.log 2>&1
+	@grep -q '^elbal: wrote build/gds/elbal_magic.gds' build/layout/elbal.log || \
+	  { tail -n 20 build/layout/elbal.log; echo "layout/elbal.tcl failed, see build/layout/elbal.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/gds/elbal_magic.gds $@
