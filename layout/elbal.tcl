@@ -18,6 +18,7 @@ set ma_size     {w 12.5 l 0.6 nf 4}
 set mb_size     {w 12.5 l 0.8 nf 4}
 set mbld_size   {w 12.5 l 0.8 nf 4}
 set mf_size     {w 2.5 l 0.45 nf 1}
+set mfd_size    {w 2.5 l 0.45 nf 1}
 set rsink_size  {w 2 l 6}
 set rcs_size    {w 0.5 l 10}
 set rf_size     {w 0.5 l 100}
@@ -224,7 +225,7 @@ proc ring_tie {cell x y spine_x} {
 # Generate the devices
 set fingers {}
 foreach {cell size} [list elbal_mcg $mcg_size elbal_msink $msink_size elbal_mcs $mcs_size \
-                         elbal_ma $ma_size elbal_mb $mb_size elbal_mbld $mbld_size elbal_mf $mf_size] {
+                         elbal_ma $ma_size elbal_mb $mb_size elbal_mbld $mbld_size elbal_mf $mf_size elbal_mfd $mfd_size] {
     device sg13_hv_nmos $cell [dict merge $size {guard 1 conn_gates 1 viasrc 90 viadrn 90}]
     dict set fingers $cell [dict get $size nf]
 }
@@ -237,7 +238,7 @@ foreach {cell size} [list elbal_rsink $rsink_size elbal_rcs $rcs_size elbal_rf $
 foreach {cell size} [list elbal_cin $cin_size elbal_cf $cf_size elbal_cphase $cphase_size] {
     device cap_cmim $cell [dict merge $size {wmax 75 lmax 75}]
 }
-foreach cell {elbal_mcg elbal_msink elbal_mcs elbal_ma elbal_mb elbal_mbld elbal_mf
+foreach cell {elbal_mcg elbal_msink elbal_mcs elbal_ma elbal_mb elbal_mbld elbal_mf elbal_mfd
               elbal_rsink elbal_rcs elbal_rf elbal_rload elbal_cin elbal_cf elbal_cphase} {
     survey $cell
 }
@@ -1252,16 +1253,15 @@ proc feedback_group {} {
     global cascode_y cascode_pitch rail_y ring_top
     set out_reach [expr {2.5 * $cascode_pitch + 17}]
     set out_bus [expr {$cascode_y + $::cascode_half + 2.7}]
-    set gate [gate_y elbal_mf]
-    set gf_y [expr {$cascode_y - $gate}]
-    set rf_y [expr {$gf_y - [lindex [terminal elbal_rf R1] 1]}]
-
     foreach side {-1 1} suffix {"" d} {
+        set mf elbal_mf$suffix
+        set gf_y [expr {$cascode_y - [gate_y $mf]}]
+        set rf_y [expr {$gf_y - [lindex [terminal elbal_rf R1] 1]}]
         set cf_x [ax [expr {$side * ($out_reach + 13)}]]
         set mf_x [ax [expr {$side * ($out_reach + 33)}]]
         set rf_x [ax [expr {$side * 120}]]
         place elbal_cf xcf$suffix $cf_x [expr {$out_bus - 8}]
-        place elbal_mf xmf$suffix $mf_x $cascode_y
+        place $mf xmf$suffix $mf_x $cascode_y
         place elbal_rf xrf$suffix $rf_x $rf_y
 
         # Output onto the top plate
@@ -1276,7 +1276,7 @@ proc feedback_group {} {
         rect m4 [expr {$tab - 0.7}] [expr {$gf_y - 0.7}] [expr {$tab + 0.7}] [expr {$gf_y + 0.7}]
         rect via3 [expr {$tab - 0.5}] [expr {$gf_y - 0.2}] [expr {$tab + 0.5}] [expr {$gf_y + 0.2}]
         rect m3 [expr {min($tab, $rf_x) - 0.7}] [expr {$gf_y - 0.2}] [expr {max($tab, $rf_x) + 0.7}] [expr {$gf_y + 0.2}]
-        gate_tap elbal_mf $mf_x $cascode_y -1
+        gate_tap $mf $mf_x $cascode_y -1
         res_tap elbal_rf $rf_x $rf_y R1
 
         # RF bottom to the vg_f riser
@@ -1308,7 +1308,7 @@ proc feedback_group {} {
         }
 
         # Guard ring up to the outer ring
-        set ring [expr {[lindex [half elbal_mf] 1] - 0.5}]
+        set ring [expr {[lindex [half $mf] 1] - 0.5}]
         rect m1 [expr {$mf_x - 0.3}] [expr {$cascode_y + $ring}] [expr {$mf_x + 0.3}] $ring_top
     }
 }
