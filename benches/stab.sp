@@ -22,11 +22,12 @@ set wr_singlescale
 set wr_vecnames
 
 * same operating point, with and without the pulse
-tran 5p 50n 0 5p
+* Steps of 10 ps resolve the pulse edges; 5 ps gave the same ring_ratio in twice the time.
+tran 10p 50n 0 10p
 wrdata stab_pulse.dat outp outn
 alterparam pulse = 0
 reset
-tran 5p 50n 0 5p
+tran 10p 50n 0 10p
 wrdata stab_quiet.dat outp outn
 .endc
 .end

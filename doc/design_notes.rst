@@ -245,6 +245,19 @@ Noise by device
 
 The bias network adds 0.10 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS. The noise figure at tt is 4.34 dB against the stretch row's 4 dB, which stays missed.
 
+Drawn core
+----------
+
+The core is drawn by ``layout/elbal.tcl`` and measures 347 x 438 um (0.152 mm2). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of 35 unit fingers and five dummies, and the RN1 units in one row with a dummy at each end. Above a routing channel, the two CIN plates stand on either side of the axis between ``outp`` and ``outn``. MCG, the sink and RSINK sit on the left, MCS on the right, and the cascode row (MA, MBLD, MA, MB, MBLD, MB) and the load row (dummy, RLp, RBLD, RLn, dummy) run across the axis at the top. CF with MF and CFd with MFd stand at equal distances on either side. One ptap ring surrounds the core on ``vss``.
+
+``signoff run signoff/elbal_layout.toml`` finds no DRC error in the kit's deck and an LVS match. LVS does not compare resistor bodies or wire capacitance, so these were read from the extracted netlist (``signoff extract signoff/elbal_layout.toml elbal``):
+
+- RLp, RLn and RBLD extract as the same rppd, w = 4 um and l = 6.5 um, which is 438.7 ohm at tt and 27 C. The two dummies are shorted to ``vss``.
+- ``outp`` carries 37.4 fF of wiring and ``outn`` 37.0 fF, which agree within 0.9%.
+- ``in`` carries 159 fF, most of it inside MSINK and MCG (47 fF to the sink's source, 44 fF to ``vss``, 31 fF to ``dcg``).
+
+The 159 fF at ``in`` is what the layout costs S11: -9.70 dB on the schematic and -8.93 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.82 against 4.93 dB at slow_hot). The extracted netlist holds each finger as a device of its own (MCS as 64 devices of 9 um), and the kit's model gives each instance its own gate and substrate network. This is the likely cause, but it was not separated further.
+
 Failures met on the way
 -----------------------
 
@@ -283,5 +296,8 @@ Power-up settling
 Source temperature in .noise
   ngspice 45 takes a resistor's own ``temp`` as an offset from tnom (27 C), not as a temperature, so ``temp=16.85`` put the source at 317 K. The noise benches use ``temp=-10.15``, which gives 290 K at every corner. The ``noise`` post script reads the source temperature back from the source's own output noise and fails unless it is 290 K within 1 K.
 
+Output capacitance out of balance
+  The first drawn core gave ``outp`` 37.4 fF and ``outn`` 36.2 fF, 3.3% apart, because MA's 0.6 um fingers couple about 2 fF more between drain and source than MB's 0.8 um fingers. A Metal3 stub on ``outn`` beside the cascode row takes the difference to 0.9%.
+
 Stability case of the review
-  MF fifteen times wider did not make the loop ring in the first cut (ring_ratio 0.019 at worst), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. A second case (``mf_wide_fed``) grows the sink to carry MF's current, and the loop then latches, which the stability row catches.
+  MF fifteen times wider did not make the loop ring in the first cut (ring_ratio 0.019 at worst), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. In the first cut a second case (``mf_wide_fed``) grew the sink to 9 devices to carry MF's current, and the loop then latched, which the stability row caught. A sink of 9 devices does not fit the drawn core, so the case now cuts the RSINK units to 2 um and narrows MFR, which puts 1.4 mA into MF with 2.9 mA left in the CG (``dcop``, schematic). The loop still stays stable (ring_ratio 0.026 at worst, ``signoff sim`` of ``stab`` on the patched copy, extracted), so it is listed as a miss too. MF thirty times wider no longer fits the layout. The measurement itself is shown to catch a latch by ``tests/test_measure_stab.py``.

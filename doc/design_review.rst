@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - An AC-coupled loop with a loop gain above 1 latches in about 0.3 ns and then relaxes, and detrending the late window hid it.
      - The stability row cannot fail for this loop's failure.
      - ``stab`` takes the difference of runs with and without the pulse, nothing detrended.
-     - Planted cases ``mf_wide`` and ``mf_wide_fed`` in ``signoff/elbal.toml``. MF fifteen times wider alone stays stable here (ring_ratio 0.019 at worst), so ``mf_wide`` is a listed miss. With the sink grown to carry MF's current the loop latches (ring_ratio 5.0 at 75 ohm, tt) and the row fails.
+     - Planted cases ``mf_wide`` and ``mf_wide_fed`` in ``signoff/elbal.toml``, in the schematic and the layout together. MF fifteen times wider stays stable (ring_ratio 0.0085 at worst, extracted), so ``mf_wide`` is a listed miss. In the first cut, the sink grown to 9 devices made the loop latch and the row failed, but such a sink does not fit the drawn core, and the case that does fit (1.4 mA in MF) stays stable too (0.026), so ``mf_wide_fed`` is a listed miss as well. ``tests/test_measure_stab.py`` (``test_latch_is_not_detrended``) shows that the measurement fails a latched record.
    * - S1
      - The power-up bench checked only ``in`` and I(RLp), both set by the CG branch. The gate of MCS settles through RCS and CIN, so the CS half can draw the wrong current while the printed power passes.
      - Power row can pass falsely.
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The first cut's input looked like 2.0 to 2.2 pF from 500 to 860 MHz, so S11 read -8.5 dB at the worst corner, and the noise figure kept 0.6 dB at slow_hot.
      - The extracted layout could miss S11 or the noise figure.
      - MF halved, RL 450 ohm, MCS 8 x 72 um, MA at L = 0.6 um. Three recorded attempts met the margins at the four corners but missed them at three crossings by up to 0.13 dB (design notes). The core was drawn anyway.
-     - ``sparam`` and ``noise`` at the corners (sign-off run, extracted) and at the crossings (``make crossings``, schematic).
+     - ``sparam`` and ``noise`` at the corners (sign-off run, extracted: S11 -8.93 dB and NF 4.82 dB at worst) and at the crossings (``make crossings``, schematic).
    * - C4
      - A fixed capacitor was named CTRIM, while the specification allows no trim.
      - Misleads a reader.

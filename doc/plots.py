@@ -45,7 +45,7 @@ def main():
     axes[0].legend(fontsize=8, ncol=2)
     axes[2].set_xlabel("Frequency (MHz)")
     axes[2].set_xlim(10, 3000)
-    figure.suptitle("Elbal schematic, sign-off run at the four corners", fontsize=10)
+    figure.suptitle("Elbal extracted core, sign-off run at the four corners", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/elbal_ac.png", dpi=80)
     print("plots: wrote doc/elbal_ac.png")
@@ -58,15 +58,15 @@ def main():
     axes[0].plot(microseconds, tran["in"], label="in", color="black")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=8)
-    for name, color in (("irlp", "tab:red"), ("irln", "tab:blue"), ("irbld", "tab:green")):
-        axes[1].plot(microseconds, tran[name] * 1e3, label=name, color=color)
-    axes[1].set_ylabel("Load current (mA)")
+    for name, color in (("vrlp", "tab:red"), ("vrln", "tab:blue"), ("vrbld", "tab:green")):
+        axes[1].plot(microseconds, tran[name].real, label=name, color=color)
+    axes[1].set_ylabel("Drop across the load (V)")
     axes[1].set_xlabel("Time (us)")
     axes[1].legend(fontsize=8)
     for axis in axes:
         axis.axvspan(2.8, 3.0, color="0.9", zorder=0)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("Power-up at tt, schematic: settling window shaded, tone from 3 us", fontsize=10)
+    figure.suptitle("Power-up at tt, extracted core: settling window shaded, tone from 3 us", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/elbal_powerup.png", dpi=80)
     print("plots: wrote doc/elbal_powerup.png")

@@ -17,3 +17,10 @@ build/gds/elbal.gds: layout/elbal.tcl layout/extblock.py $(NETLIST_DIR)/elbal.sp
 	@grep -q '^elbal: wrote build/gds/elbal_magic.gds' build/layout/elbal.log || \
 	  { tail -n 20 build/layout/elbal.log; echo "layout/elbal.tcl failed, see build/layout/elbal.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/gds/elbal_magic.gds $@
+
+# Picture of the drawn core for the README
+KLAYOUT ?= klayout
+.PHONY: layout-png
+layout-png: build/gds/elbal.gds doc/layout_png.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r doc/layout_png.py \
+	  -rd gds=build/gds/elbal.gds -rd png=doc/elbal_layout.png

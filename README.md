@@ -1,8 +1,10 @@
 # Elbal
 
-Elbal is a wideband noise-cancelling balun LNA for the terrestrial and cable tuner of a digital television receiver. It takes a single-ended 75 ohm antenna input, AC-coupled on the board, and gives a balanced differential output from 48 to 860 MHz into the switch pair of a passive mixer. It has no inductor. It is built in IHP SG13G2 with sg13_hv MOS on a 3.0 to 3.6 V supply, over -40 to 85 C, and it is untrimmed.
+Elbal is a wideband noise-cancelling balun LNA for the terrestrial and cable tuner of a digital television receiver. It takes a single-ended 75 ohm antenna input, AC-coupled on the board, and gives a balanced differential output from 48 to 860 MHz into the switch pair of a passive mixer. It has no inductor. It is built in IHP SG13G2 with sg13_hv MOS on a 3.0 to 3.6 V supply, over -40 to 85 C, and it is untrimmed. The core is drawn in Magic and measures 347 x 438 um.
 
-A common-gate device (MCG) matches the input and drives `outp`. A common-source stage (MCS) senses the same input through CIN and drives `outn`, so the channel noise of MCG appears in common mode at the outputs and cancels. MCS carries twice the current of MCG. Half of it leaves through the bleeding transistor MBLD into its own resistor RBLD, so both output branches carry 1.8 mA and the loads RLp and RLn are equal rppd resistors. The positive-feedback source follower MF, driven from `outp` through CF, lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. A dummy MFd copies the gate load of MF onto `outn`. A bias block derives every gate voltage from a 100 uA reference through replicas of the signal devices.
+A common-gate device (MCG) matches the input and drives `outp`. A common-source stage (MCS) senses the same input through CIN and drives `outn`, so the channel noise of MCG appears in common mode at the outputs and cancels. MCS carries twice the current of MCG. Half of it leaves through the bleeding transistor MBLD into its own resistor RBLD, so both output branches carry 1.9 mA and the loads RLp and RLn are equal rppd resistors. The positive-feedback source follower MF, driven from `outp` through CF, lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. A dummy MFd copies the gate load of MF onto `outn`.
+
+The bias block derives every gate voltage from the 100 uA reference through replicas of the signal devices. A copy of one sink finger feeds the PMOS mirror, so the mirror follows the sink current. The mirror feeds a replica of MCG (which sets `vg_cg` and so the level of `in`), a replica of MF, and a stacked replica of MB over MCS, which sets both `vg_cs` and the cascode gate `vb_casn` of MB and MBLD. MCS then sees its replica's gate, drain and bulk voltages, so the two branch currents agree within 1% at every corner.
 
 ```
  vdd ──┬────────────────┬────────────────┬───────────────┐
@@ -10,10 +12,10 @@ A common-gate device (MCG) matches the input and drives `outp`. A common-source 
        │ outp ─CF─┐     │ outn ─CFd─MFd  │ dbld          │
       MA          │    MB               MBLD           MF drain
        │ dcg      │     │ x ─────────────┘               │
-      MCG  CTRIM  │    MCS ── gate: in via CIN, vg_cs via RCS
+      MCG  CPHASE │    MCS ── gate: in via CIN, vg_cs via RCS
        │          │     │                                │
  in ───┼──────────┼─────┼──────────────────────────── MF source
-     MSINK        │    vss        MA, MB, MBLD gates: vb_cas
+     MSINK        │    vss     MA gate: vb_cas, MB and MBLD gates: vb_casn
      RSINK        └── MF gate (bias vg_f via RF)   MCG gate: vg_cg
 ```
 
@@ -21,76 +23,84 @@ A common-gate device (MCG) matches the input and drives `outp`. A common-source 
 
 | Port | Direction | Function |
 |---|---|---|
-| `in` | input | antenna input, 75 ohm, AC-coupled on the board, DC level 0.72 to 0.84 V over the corners (`make notes`, schematic) |
+| `in` | input | antenna input, 75 ohm, AC-coupled on the board, DC level 0.76 to 0.98 V over the corners and crossings (`make notes`, `make crossings`, schematic) |
 | `outp`, `outn` | output | differential output into the mixer's switch pair (0.25 pF per side, 2 kohm differential) |
-| `iref` | input | 100 uA reference current into the bias block |
+| `iref` | input | 100 uA reference current into the bias block; the pin sits at 2.2 to 2.6 V, so the source needs 0.4 V below `vdd` at 3.0 V |
 | `vdd` | supply | 3.0 to 3.6 V |
 | `vss` | supply | ground and substrate |
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/elbal.toml` (the run of `make test`) with the kit's models, junction areas from the MOS wrappers and the estimated wire loads of `spice/elbal.spice`. The typical corner is tt, 3.3 V, 27 C. The worst-corner column covers tt, slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with 30 mismatch samples at each corner for the balance rows. Nothing here comes from a drawn layout, because the core is not drawn yet.
+The extracted columns come from `signoff run signoff/elbal.toml` (the run of `make test`), which simulates the netlist that Magic extracts from the drawn core, with its wiring capacitance and junction areas and the kit's models. The schematic column comes from `make run SIM_ARGS=--schematic`, which runs the same benches on the xschem netlists with no wiring. The typical corner is tt, 3.3 V, 27 C. The worst corner covers tt, slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with 30 mismatch samples at each corner for the balance rows.
 
-| Figure | Limit | Typical | Worst corner |
-|---|---|---|---|
-| Transient gain at 500 MHz after power-up (weaker output, doubled) | 13 dB min | 19.5 dB | 18.2 dB (slow_hot) |
-| Differential gain, least from 48 to 860 MHz | 13 dB min | 18.5 dB | 17.1 dB (slow_hot) |
-| Noise figure, largest from 48 to 860 MHz | 5.5 dB max | 4.19 dB | 4.92 dB (slow_hot) |
-| S11, largest from 48 to 860 MHz | -8 dB max | -8.84 dB | -8.53 dB (fast_cold) |
-| Gain imbalance at 860 MHz, 30 mismatch samples | 1 dB max | 0.37 dB | 0.75 dB (slow_hot) |
-| Phase error at 860 MHz, 30 mismatch samples | 5 deg max | 0.57 deg | 1.41 deg (slow_hot) |
-| Input 1 dB compression at 500 MHz | -22 dBm min | -3.9 dBm | -6.0 dBm (slow_cold) |
-| Supply power, reference current included | 24 mW max | 19.4 mW | (typical only) |
-| Ring ratio after an input pulse, source 50 to 100 ohm | 0.1 max | 0.0039 | 0.0041 (fast_cold) |
-| Noise figure at typical (stretch) | 4 dB max | 4.19 dB, missed | |
-| S11 at the worst corner (stretch) | -10 dB max | -8.84 dB | -8.53 dB, missed |
-
-Without mismatch, the typical gain imbalance is 0.07 dB and the phase error 0.3 deg (`signoff sim signoff/elbal.toml balance --corner tt --samples 0`).
+| Figure | Limit | Schematic, worst corner | Extracted, typical | Extracted, worst corner |
+|---|---|---|---|---|
+| Transient gain at 500 MHz after power-up (weaker output, doubled) | 13 dB min | 17.65 dB (slow_hot) | 18.26 dB | 17.58 dB (slow_hot) |
+| Differential gain, least from 48 to 860 MHz | 13 dB min | 16.85 dB (slow_hot) | 17.62 dB | 16.58 dB (slow_hot) |
+| Noise figure, largest from 48 to 860 MHz | 5.5 dB max | 4.93 dB (slow_hot) | 4.18 dB | 4.82 dB (slow_hot) |
+| S11, largest from 48 to 860 MHz | -8 dB max | -9.70 dB (fast_cold) | -9.20 dB | -8.93 dB (fast_cold) |
+| Gain imbalance at 860 MHz, 30 mismatch samples | 1 dB max | 0.68 dB (fast_cold) | 0.62 dB | 0.72 dB (fast_cold) |
+| Phase error at 860 MHz, 30 mismatch samples | 5 deg max | 2.95 deg (slow_hot) | 2.08 deg | 3.17 deg (slow_hot) |
+| Input 1 dB compression at 500 MHz | -22 dBm min | -4.0 dBm (slow_cold) | -2.5 dBm | -3.9 dBm (slow_cold) |
+| Supply power, reference current included | 24 mW max | 20.95 mW (tt only) | 20.96 mW | (typical only) |
+| Ring ratio after an input pulse, source 50 to 100 ohm | 0.1 max | 0.0035 (fast_cold) | 0.0035 | 0.0037 (fast_cold) |
+| Noise figure at typical (stretch) | 4 dB max | 4.34 dB, missed | 4.18 dB, missed |  |
+| S11 at the worst corner (stretch) | -10 dB max | -9.70 dB, missed | -9.20 dB | -8.93 dB, missed |
 
 ![Gain, S11 and noise figure at the four corners](doc/elbal_ac.png)
 
 ![Power-up at the typical corner](doc/elbal_powerup.png)
 
-Both plots are generated by `make plots` (`doc/plots.py`) from the data of the sign-off run. The model row (model_gain), the drawn core and three planted faults are not built yet. They stand in `signoff/pending` with the two missed stretch rows.
+Both plots are generated by `make plots` (`doc/plots.py`) from the data of the sign-off run, on the extracted layout. The model row (model_gain) and the planted fault bias_swap, which needs the model, are not built yet. They stand in `signoff/pending` with the two missed stretch rows and the two stability cases that stay stable.
+
+## Layout
+
+![The drawn core](doc/elbal_layout.png)
+
+`layout/elbal.tcl` draws the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 438.0 um (152,100 um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. One ptap ring surrounds the core on `vss`.
+
+`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.58 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 438.7 ohm, and the wiring on `outp` and `outn` is 37.4 and 37.0 fF (design notes).
 
 ## From 90 nm at 2.2 V to SG13G2
 
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
-- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 600 um wide and MCG 192 um, and the input capacitance is 1.2 pF at 48 MHz (`sparam` in the sign-off run, schematic, tt). The S11 stretch row is missed for this reason.
-- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 556 ohm at 1.8 mA here, with a 1.0 V drop, sized from the small-signal relations of the plan.
-- N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB, and the branch currents then agree within 0.2% at typical (`tran` in the sign-off run, schematic).
-- The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2), which took the share of MCS in F - 1 at 500 MHz from 1.0 in a draft netlist to 0.44 (`make notes`, schematic).
-- The phase of the two paths is matched by CTRIM, 150 fF at the drain of MCG, and a dummy MFd gives `outn` the gate load that MF puts on `outp`.
+- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 576 um wide and MCG 192 um, and the input looks like 1.75 pF at 860 MHz on the schematic (tt). The S11 stretch row is missed for this reason.
+- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop, sized from the small-signal relations of the plan and the headroom at 3.0 V.
+- N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
+- The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
+- MF is 2.5 um, half the first cut's, because its current lags with the output pole and looks like capacitance at `in`.
+- The phase of the two paths is matched by CPHASE, 0.17 pF at the drain of MCG, and a dummy MFd gives `outn` the gate load that MF puts on `outp`.
 - Every bias voltage comes from a replica of its signal device fed from `iref`. The paper gives no bias circuit.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, GNU make, Python 3 with the packages of `requirements.txt`, and the `signoff` command on the PATH.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module in `$PYTHON_EXE`, GNU make, Python 3, and the `signoff` command on the PATH. The make targets install the pinned Python packages of `requirements.txt` where they are missing.
 
 ```
-make          # netlist the xschem leaves into build/netlist
+make          # netlist the xschem leaves and draw the core into build/
+make run      # each bench at the typical corner on the extracted core, then one table of results
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make run` runs each bench at the typical corner with `signoff sim`, `make notes` prints the operating point and the noise shares by device for the design notes, and `make plots` redraws the plots above. `.ci/run` installs the Python packages and runs `make test` on a clean tree.
+`make run SIM_ARGS=--schematic` runs every corner on the schematic instead. `make notes` prints the operating point, the headroom and the noise shares by device for the design notes, and `make crossings` runs the shortest benches at the crossings of the specification's ranges (both on the schematic, outside CI). `make plots` and `make layout-png` redraw the pictures above. `.ci/run` checks the tools and runs `make test` on a clean tree.
 
-The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.spice` is SPICE. The benches are plain ngspice decks in `benches/`, and the Python in `measure/` turns their output into figures.
+The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.spice` is SPICE. The layout script is `layout/elbal.tcl`. The benches are plain ngspice decks in `benches/`, and the Python in `measure/` turns their output into figures.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `tran` | supply ramp in 100 ns, a -40 dBm tone at 500 MHz from 3 us, no figure unless `in` and the three load currents have settled | gain_db, power_mw, irln_over_irlp |
+| `tran` | supply ramp in 100 ns, a -40 dBm tone at 500 MHz from 3 us, no figure unless `in` and the drops across the three loads have settled | gain_db, power_mw, irln_over_irlp |
 | `sparam` | AC, 10 MHz to 3 GHz | gain_min_db, s11_max_db |
 | `noise` | .noise, source at 290 K, load noiseless | nf_max_db |
 | `balance` | AC at 860 MHz, with mismatch | gain_imb_db, phase_err_deg |
 | `p1db` | transients at 500 MHz from -40 to 0 dBm | ip1db_dbm |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
-| `dcop`, `noise_devices` | operating point and noise shares, for the design notes | |
+| `dcop`, `noise_devices` | operating point, headroom and noise shares, for the design notes (schematic) | |
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
+`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, on the netlist extracted from the drawn core, and holds each figure to the specification. `signoff/elbal_layout.toml` adds the DRC, LVS and gain of the drawn core alone. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
 
-The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row is guarded by two planted cases in `tests/faults/`. The case of the design review (MF fifteen times wider) is a listed miss, because in this circuit MF then takes its current from the sink and the loop gain falls. The case with the sink grown to carry that current latches, and the stability row catches it. Both are run by `make test`, on the schematic.
+The planted faults in `tests/faults/` are run by `make test` on the extracted layout. `mbld_ratio` draws MBLD twice as wide as MB in the schematic and the layout together, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
 
-The design review of the plan is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.rst`.
+The design review of the plan and of the corner stage is kept in `doc/design_review.rst`, and the design notes, with the crossings and the failures met on the way, in `doc/design_notes.rst`.
