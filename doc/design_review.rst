@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The right-half-plane zero of the MCS gate-drain capacitance adds 1.6 to 1.9 deg of lag on ``outn`` at 860 MHz.
      - Eats most of the phase margin.
      - Counted in the budget, MF's gate load copied onto ``outn``.
-     - ``balance`` at every corner with 30 samples: 1.41 deg at worst (slow_hot). CTRIM matches the two time constants (design notes).
+     - ``balance`` at every corner with 30 samples: 1.41 deg at worst (slow_hot). CTRIM (now CPHASE) matches the two time constants (design notes).
    * - 9
      - A schematic-only fault leaves an extracted cell unchanged, a 100 um detour on ``outp`` moves the phase too little to be caught, and a fault in the model's code is no circuit fault.
      - The faults check fails.
