@@ -248,7 +248,7 @@ foreach cell {elbal_mcg elbal_msink elbal_mcs elbal_ma elbal_mb elbal_mbld elbal
 set bias_W 330.0
 set bias_H 230.0
 
-# ---- drawing helpers (block coordinates, snapped to the 5 nm grid) ----
+# Bias drawing helpers, in block coordinates on the 5 nm grid
 
 proc bias_g {v} {
     return [expr {round($v * 200.0) / 200.0}]
@@ -366,7 +366,7 @@ proc bias_fill_heads {cell x y} {
     }
 }
 
-# ---- the block ----
+# Bias block
 
 proc bias_block {ox oy} {
     global bias_ox bias_oy bias_W bias_H
@@ -428,7 +428,7 @@ proc bias_block {ox oy} {
     bias_vss
 }
 
-# ---- PMOS mirror: MP0 (6), MP1 (5), MP2 (1), MP3 (23) units of 5.5u/3u and MP4 ----
+# PMOS mirror: MP0 (6), MP1 (5), MP2 (1) and MP3 (23) units of 5.5u/3u, and MP4
 
 # Unit centres: row 0 at y 200, row 1 at y 186.1 shifted by half a pitch.
 # Slots -1 and 18 of each row and slot 8 of row 1 are dummies (D = G = S = vdd).
@@ -543,7 +543,7 @@ proc bias_mirror {} {
     bias_v23 160.0 191.2
 }
 
-# ---- capacitors ----
+# Bias capacitors
 
 proc bias_caps {} {
     # Bottom row: plates from y 6, bottom plates onto the Metal4 vss bus (y 1.5..4)
@@ -569,7 +569,7 @@ proc bias_caps {} {
     bias_r m3 [expr {$pr + 2.5}] 129.2 [expr {$pr + 4.0}] 181.6
 }
 
-# ---- iref group: MX and MSR stacked into RSR, RSF from iref2 to vb_sink ----
+# iref group: MX and MSR stacked into RSR, RSF from iref2 to vb_sink
 
 proc bias_iref_group {} {
     # RSR (nsr to vss), 4u x 63.6u
@@ -633,7 +633,7 @@ proc bias_iref_group {} {
     bias_r m1 15.5 72.5 16.5 [expr {$yf - 20.9}]
 }
 
-# ---- sink: MN1C over MN1 over the RN1 string ----
+# Sink copy: MN1C over MN1 over the RN1 string
 
 proc bias_sink_group {} {
     set yr 80.0
@@ -701,7 +701,7 @@ proc bias_sink_group {} {
     bias_r m1 [expr {$xm - 0.6}] [expr {$ym + 5.28}] [expr {$xm + 0.2}] [expr {$yc - 1.19}]
 }
 
-# ---- CG replica: MCGR (vg_cg) and MFR (vg_f) into RINR ----
+# CG replica: MCGR (vg_cg) and MFR (vg_f) into RINR
 
 proc bias_cg_group {} {
     set xr 92.0
@@ -754,7 +754,7 @@ proc bias_cg_group {} {
     bias_r m1 91.5 [expr {$yr + 14.45}] 94.5 [expr {112.0 - 0.8}]
 }
 
-# ---- CS replica: MBR (vb_casn) over MCSR[1..4] (vg_cs) ----
+# CS replica: MBR (vb_casn) over MCSR[1..4] (vg_cs)
 
 proc bias_cs_group {} {
     set x 140.0
@@ -813,7 +813,7 @@ proc bias_cs_group {} {
     bias_r m1 [expr {$x2 + 0.2}] [expr {$y + 5.09}] [expr {$x2 + 1.2}] [expr {$yb - 6.84}]
 }
 
-# ---- vb_cas: MAR into RCAS ----
+# MA bias: MAR into RCAS
 
 proc bias_cas_group {} {
     set xr 212.0
@@ -843,7 +843,7 @@ proc bias_cas_group {} {
     bias_r m1 211.5 [expr {$yr + 55.9}] 212.5 [expr {$y - 1.25}]
 }
 
-# ---- port columns (Metal4) and stubs (Metal3) ----
+# Port columns on Metal4 and stubs on Metal3
 
 proc bias_columns {} {
     set ytop 213.0
@@ -876,7 +876,7 @@ proc bias_columns {} {
     bias_r m4 202.5 [expr {[lindex $p 1] - 0.6}] [expr {[lindex $p 0] + 0.6}] [expr {[lindex $p 1] + 0.6}]
 }
 
-# ---- vss: Metal1 bus at y 72, Metal4 bus at the bottom, trunk and stub at x 290 ----
+# vss: Metal1 bus at y 72, Metal4 bus at the bottom, trunk and stub at x 290
 
 proc bias_vss {} {
     set ystub [expr {$::bias_H + 2.0}]
