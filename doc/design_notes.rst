@@ -196,7 +196,7 @@ After the third attempt, RL went from 500 to 450 ohm for the gain balance at 3.0
 
 Two other changes were simulated and dropped. A plain rppd sink of about 390 ohm took 0.18 pF off the input at 860 MHz but raised the noise figure at tt from 4.10 to 4.19 dB, because the sink's resistance then stands beside the source and upsets the cancellation. A faster CF and RF corner (about 100 MHz) made MF's current lead and took 0.2 pF off the input, but RF's noise raised the largest noise figure at tt from 4.29 to 4.54 dB.
 
-The input capacitance is the limit. MCS with its Miller term accounts for about 1.0 pF of the 1.75 pF seen at 860 MHz (tt), and the thick-oxide devices give no more transconductance per capacitance. The S11 stretch row (-10 dB at the worst corner) stays missed for this reason.
+The input capacitance is the limit. The input looks like 1.70 pF at 860 MHz (tt, ``sparam`` data of ``make run SIM_ARGS=--schematic``). MCS with its Miller term accounts for about 1.0 pF of it, a share taken from an ngspice run of the first cut with CIN made negligible, and the thick-oxide devices give no more transconductance per capacitance. The S11 stretch row (-10 dB at the worst corner) stays missed for this reason.
 
 Noise by device
 ---------------
