@@ -10,11 +10,12 @@ CROSSING_BENCHES := dcop sparam noise balance tran
 SIM_ARGS := --corner tt
 PYTHON_STAMP := build/python-packages.stamp
 
-.PHONY: all run test notes crossings plots clean
-all: netlist layout
+.PHONY: all run test notes crossings touchstone plots clean
+all: netlist layout model
 
 include mk/netlist.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Install the pinned Python packages where they are missing
 $(PYTHON_STAMP): requirements.txt
@@ -59,6 +60,15 @@ crossings: $(PYTHON_STAMP) netlist
 	  done; \
 	done
 	@echo "crossings: results in build/crossings.txt"
+
+# Three-port Touchstone files of the extracted core at every corner, outside CI
+TOUCHSTONE_CORNERS := tt slow_hot slow_cold fast_cold
+touchstone: $(PYTHON_STAMP) netlist layout
+	@rm -f build/touchstone/elbal_*.s3p
+	@for corner in $(TOUCHSTONE_CORNERS); do \
+	  signoff sim signoff/elbal.toml touchstone --corner $$corner || exit 1; \
+	done
+	@ls -l $(TOUCHSTONE_CORNERS:%=build/touchstone/elbal_%.s3p)
 
 # Datasheet plots from the last sign-off run (make test first)
 PLOT_STAMP := build/plot-packages.stamp

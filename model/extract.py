@@ -1,0 +1,436 @@
+"""Elbal model fitted from its leaves, against the transistors."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.errors import MeasureError
+from measure.table import complex_column, real_column
+from model import fit
+from model.ngspice import environment, run
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "elbal.va"
+LOW_HZ = 1e6
+AC_POINTS = "ac lin 3 1meg 999meg"
+CONVERGED_V = 0.5e-3
+PASSES = 12
+X_LOW_V = 0.5
+X_HIGH_V = 2.0
+X_STEP_V = 0.005
+BIAS_NETS = ("vg_cg", "vg_cs", "vg_f", "vb_sink", "vb_cas", "vb_casn")
+
+WRITE = """set wr_singlescale
+set wr_vecnames"""
+
+
+class Fit:
+    """The leaf runs of one corner and the parameters they give."""
+
+    def __init__(self):
+        self.header, self.netlist, self.folder = environment()
+        self.vdd = self._vdd()
+
+    def _vdd(self):
+        try:
+            return float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise MeasureError("environment: SIGNOFF_VDD not set or not a number") from None
+
+    def deck(self, name, body, tables):
+        print(f"model: run {name}", flush=True)
+        return run(self.folder, name, body, self.header, self.netlist, tables)
+
+    # bias leaf
+    def bias(self):
+        nets = " ".join(f"v({net})" for net in BIAS_NETS)
+        table = self.deck("bias", f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref dc 100u
+xbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias
+.control
+{WRITE}
+dc iref 99u 101u 1u
+let isupply = -i(vdd)
+wrdata bias.dat v(iref) {nets} isupply
+.endc
+""", ["bias.dat"])["bias.dat"]
+        middle = 1
+        viref = real_column(table, "v(iref)")
+        self.bias_v = {net: float(real_column(table, f"v({net})")[middle]) for net in BIAS_NETS}
+        self.viref = float(viref[middle])
+        self.riref = float((viref[2] - viref[0]) / 2e-6)
+        self.ibias = float(real_column(table, "isupply")[middle])
+        if viref.size != 3:
+            raise MeasureError(f"bias: {viref.size} points in the sweep of iref, not 3")
+        print("model: bias " + " ".join(f"{net}={volts:.4f}" for net, volts in self.bias_v.items()), flush=True)
+
+    # operating point of the signal leaves
+    def operating_point(self):
+        bias = self.bias_v
+        volts = {"dcg": 1.5, "x": 1.5, "dbld": self.vdd - 0.8, "outp": self.vdd - 0.8, "outn": self.vdd - 0.8}
+        imf = 0.0
+        for number in range(PASSES):
+            cg = self.deck(f"op_cg_{number}", f"""
+vdcg dcg 0 {volts['dcg']}
+vgcg vg_cg 0 {bias['vg_cg']}
+vsink vb_sink 0 {bias['vb_sink']}
+imf 0 in {imf}
+xcg in dcg vg_cg vb_sink 0 elbal_cg
+.control
+{WRITE}
+op
+let icg = -i(vdcg)
+wrdata op_cg.dat v(in) icg
+.endc
+""", ["op_cg.dat"])["op_cg.dat"]
+            vin = float(real_column(cg, "v(in)")[0])
+            icg = float(real_column(cg, "icg")[0])
+
+            fb = self.deck(f"op_fb_{number}", f"""
+vdd vdd 0 {{vdd}}
+voutp outp 0 {volts['outp']}
+voutn outn 0 {volts['outn']}
+vin in 0 {vin}
+vgf vg_f 0 {bias['vg_f']}
+xfb outp outn in vg_f vdd 0 elbal_fb
+.control
+{WRITE}
+op
+let imf = i(vin)
+wrdata op_fb.dat imf
+.endc
+""", ["op_fb.dat"])["op_fb.dat"]
+            imf = float(real_column(fb, "imf")[0])
+
+            # MB and MBLD share x with a loop gain near -1, so x is solved from two sweeps
+            cs = self.deck(f"op_cs_{number}", f"""
+vin in 0 {vin}
+vx x 0 {volts['x']}
+vdbld dbld 0 {volts['dbld']}
+vgcs vg_cs 0 {bias['vg_cs']}
+vcasn vb_casn 0 {bias['vb_casn']}
+xcs in x dbld vg_cs vb_casn 0 elbal_cs
+.control
+{WRITE}
+dc vx {X_LOW_V} {X_HIGH_V} {X_STEP_V}
+let ix = -i(vx)
+let ibld = -i(vdbld)
+wrdata op_cs.dat ix ibld
+.endc
+""", ["op_cs.dat"])["op_cs.dat"]
+            sweep_x = real_column(cs, "v-sweep")
+            ix = real_column(cs, "ix")
+            ibld_x = real_column(cs, "ibld")
+
+            casc = self.deck(f"op_casc_{number}", f"""
+vdd vdd 0 {{vdd}}
+vcas vb_cas 0 {bias['vb_cas']}
+vcasn vb_casn 0 {bias['vb_casn']}
+icg dcg 0 {icg}
+vx x 0 {volts['x']}
+ibld dbld 0 {float(np.interp(volts['x'], sweep_x, ibld_x))}
+xcasc dcg x dbld vb_cas vb_casn outp outn vdd 0 elbal_casc
+.control
+{WRITE}
+dc vx {X_LOW_V} {X_HIGH_V} {X_STEP_V}
+let imb = i(vx)
+wrdata op_casc.dat imb v(dcg) v(dbld) v(outp) v(outn)
+.endc
+""", ["op_casc.dat"])["op_casc.dat"]
+            if not np.allclose(real_column(casc, "v-sweep"), sweep_x):
+                raise MeasureError("operating point: the two sweeps of x differ")
+            vx = fit.crossing(sweep_x, ix, real_column(casc, "imb"), "x")
+            ibld = float(np.interp(vx, sweep_x, ibld_x))
+            ics = float(np.interp(vx, sweep_x, ix)) + ibld
+            new = {"x": vx} | {net: float(np.interp(vx, sweep_x, real_column(casc, f"v({net})"))) for net in ("dcg", "dbld", "outp", "outn")}
+            moved = max(volts, key=lambda net: abs(new[net] - volts[net]))
+            change = abs(new[moved] - volts[moved])
+            volts = new
+            print(f"model: pass {number + 1}, largest change {change * 1e3:.3f} mV at {moved}", flush=True)
+            if change < CONVERGED_V and number > 0:
+                break
+        else:
+            raise MeasureError(f"operating point: still moving {change * 1e3:.2f} mV after {PASSES} passes")
+        self.volts = volts | {"in": vin}
+        self.currents = {"icg": icg, "ics": ics, "ibld": ibld, "imf": imf}
+        print("model: op " + " ".join(f"{net}={value:.4f}" for net, value in self.volts.items()), flush=True)
+        print("model: op " + " ".join(f"{name}={value * 1e3:.4f}m" for name, value in self.currents.items()), flush=True)
+
+    def admittances(self, name, instance, ports, probes=()):
+        """Admittances of a leaf with every port held at its operating point, one port driven at a time."""
+        volts = self.volts | self.bias_v
+        sources = "\n".join(f"v{port} {port} 0 dc {volts[port]} ac 0" for port in ports)
+        columns = " ".join([f"y{port}" for port in ports] + [f"v({probe})" for probe in probes])
+        lets = "\n".join(f"let y{port} = -i(v{port})" for port in ports)
+        runs = []
+        for port in ports:
+            runs.append(f"""alter @v{port}[acmag] = 1
+{AC_POINTS}
+{lets}
+wrdata {name}_{port}.dat {columns}
+alter @v{port}[acmag] = 0""")
+        tables = self.deck(f"ac_{name}", f"""
+{sources}
+{instance}
+.control
+{WRITE}
+{chr(10).join(runs)}
+.endc
+""", [f"{name}_{port}.dat" for port in ports])
+        low, high = {}, {}
+        for port in ports:
+            table = tables[f"{name}_{port}.dat"]
+            frequency = real_column(table, "frequency")
+            if not np.allclose(frequency, [LOW_HZ, fit.FIT_HZ, 999e6]):
+                raise MeasureError(f"ac_{name}: frequencies {frequency} are not 1, 500 and 999 MHz")
+            for other in ports:
+                low[other, port], high[other, port] = complex_column(table, f"y{other}")[:2]
+            for probe in probes:
+                low[probe, port], high[probe, port] = complex_column(table, f"v({probe})")[:2]
+        return high, low
+
+    def noise(self, name, instance, sources, ports):
+        """Current noise density into each held port at the fit frequency."""
+        result = {}
+        for port in ports:
+            table = self.deck(f"noise_{name}_{port}", f"""
+{sources}
+hsense sense 0 v{port} 1
+vreference reference 0 dc 0 ac 1
+{instance}
+.control
+{WRITE}
+noise v(sense) vreference lin 1 {fit.FIT_HZ:g} {fit.FIT_HZ:g}
+setplot noise1
+wrdata noise_{name}_{port}.dat onoise_spectrum
+.endc
+""", [f"noise_{name}_{port}.dat"])[f"noise_{name}_{port}.dat"]
+            result[port] = float(real_column(table, "onoise_spectrum")[0]) ** 2
+        return result
+
+    def sweep(self, name, instance, sources, swept, centre, probe):
+        """DC current of a held port against one swept source."""
+        step = 2e-3
+        table = self.deck(f"dc_{name}", f"""
+{sources}
+{instance}
+.control
+{WRITE}
+dc {swept} {centre - 0.1:.6f} {centre + 0.1:.6f} {step}
+let current = -i({probe})
+wrdata dc_{name}.dat current
+.endc
+""", [f"dc_{name}.dat"])[f"dc_{name}.dat"]
+        return real_column(table, "v-sweep"), real_column(table, "current")
+
+    # leaf parameters
+    def parameters(self):
+        volts, bias = self.volts, self.bias_v
+        params = {}
+
+        # bias leaf outputs
+        held = "\n".join(f"v{net} {net} 0 dc {bias[net]}" for net in ("vg_cs", "vg_f", "vb_sink"))
+        bias_instance = f"vdd vdd 0 {{vdd}}\niref vdd iref dc 100u\n{held}\nxbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias"
+        y, _ = self.admittances("bias", bias_instance, ["vg_cg", "vb_cas", "vb_casn"])
+        params |= fit.bias_parameters(y)
+
+        # CG leaf
+        cg_instance = f"vsink vb_sink 0 {bias['vb_sink']}\nxcg in dcg vg_cg vb_sink 0 elbal_cg"
+        y, _ = self.admittances("cg", cg_instance, ["in", "dcg", "vg_cg"])
+        params |= fit.cg_parameters(y)
+        held = f"vin in 0 dc {volts['in']}\nvdcg dcg 0 dc {volts['dcg']}\nvgcg vg_cg 0 {bias['vg_cg']}"
+        noise = self.noise("cg", cg_instance, held, ["in", "dcg"])
+        params["sncg"] = noise["dcg"]
+        params["snsink"] = fit.split_noise(noise["in"], noise["dcg"], "sink")
+        volts_swept, current = self.sweep("cg", cg_instance, held, "vin", volts["in"], "vdcg")
+        slope, second, third = fit.taylor(volts_swept, current, volts["in"])
+        # The drive of MCG is the fall of in, so odd terms change sign
+        params["gcg2"], params["gcg3"] = second, -third
+        self.cg_dc_slope = -slope
+
+        # CS leaf
+        cs_instance = f"vgcs vg_cs 0 {bias['vg_cs']}\nxcs in x dbld vg_cs vb_casn 0 elbal_cs"
+        y, low = self.admittances("cs", cs_instance, ["in", "x", "dbld", "vb_casn"], probes=["xcs.gcs"])
+        low = {"y_in_in": low["in", "in"], "gate": low["xcs.gcs", "in"], "hertz": LOW_HZ}
+        params |= fit.cs_parameters(y, y["xcs.gcs", "in"], low)
+        held = f"vin in 0 dc {volts['in']}\nvx x 0 dc {volts['x']}\nvdbld dbld 0 dc {volts['dbld']}\nvcasn vb_casn 0 {bias['vb_casn']}"
+        noise = self.noise("cs", cs_instance, held, ["x", "dbld"])
+        params["snbld"] = noise["dbld"]
+        params["sncs"] = fit.split_noise(noise["x"], noise["dbld"], "MCS")
+        leaf = "xcs in x dbld vg_cs vb_casn 0 elbal_cs"
+        gate_held = f"{held}\nvgcs vg_cs 0 dc {bias['vg_cs']}"
+        volts_swept, current = self.sweep("cs", leaf, gate_held, "vgcs", bias["vg_cs"], "vx")
+        # x takes the MCS current less MBLD's, which the dbld source gives back
+        _, bleed = self.sweep("bld", leaf, gate_held, "vgcs", bias["vg_cs"], "vdbld")
+        slope, second, third = fit.taylor(volts_swept, current + bleed, bias["vg_cs"])
+        params["gmcs2"], params["gmcs3"] = second, third
+        self.cs_dc_slope = slope
+
+        # cascode leaf
+        casc_instance = "vdd vdd 0 {vdd}\nxcasc dcg x dbld vb_cas vb_casn outp outn vdd 0 elbal_casc"
+        ports = ["dcg", "x", "dbld", "outp", "outn", "vb_cas", "vb_casn"]
+        y, _ = self.admittances("casc", casc_instance, ports)
+        params |= fit.cascode_parameters(y, "p")
+        params |= fit.cascode_parameters(y, "n")
+        held = "\n".join(f"v{port} {port} 0 dc {(volts | bias)[port]}" for port in ports)
+        noise = self.noise("casc", casc_instance, held, ["dcg", "outp", "x", "outn"])
+        params["sna"] = noise["dcg"]
+        params["snrlp"] = fit.split_noise(noise["outp"], noise["dcg"], "RLp")
+        params["snb"] = noise["x"]
+        params["snrln"] = fit.split_noise(noise["outn"], noise["x"], "RLn")
+
+        # feedback leaf
+        fb_instance = f"vdd vdd 0 {{vdd}}\nvgf vg_f 0 {bias['vg_f']}\nxfb outp outn in vg_f vdd 0 elbal_fb"
+        y, low = self.admittances("fb", fb_instance, ["outp", "outn", "in"], probes=["xfb.gf"])
+        low = {"y_outp_outp": low["outp", "outp"], "gate": low["xfb.gf", "outp"], "hertz": LOW_HZ}
+        params |= fit.feedback_parameters(y, y["xfb.gf", "outp"], low)
+        held = "\n".join(f"v{port} {port} 0 dc {volts[port]}" for port in ["in", "outp", "outn"])
+        params["snf"] = self.noise("fb", fb_instance, held, ["in"])["in"]
+
+        self.params = params
+        return params
+
+    def card(self, wiring):
+        """The model's instance parameters, with the wiring capacitance of each node added."""
+        p, volts, currents, bias = self.params, self.volts, self.currents, self.bias_v
+        return {
+            "vin": volts["in"], "vdcg": volts["dcg"], "vx": volts["x"], "voutp": volts["outp"], "voutn": volts["outn"],
+            "vgcg": bias["vg_cg"], "vgcs": bias["vg_cs"], "vgf": bias["vg_f"], "vcas": bias["vb_cas"], "vcasn": bias["vb_casn"],
+            "icg": currents["icg"], "ics": currents["ics"], "ibld": currents["ibld"], "imf": currents["imf"],
+            "ibias": self.ibias, "iref0": 100e-6, "viref": self.viref, "riref": self.riref,
+            "gbcg": p["gbcg"], "cbcg": p["cbcg"] + p["cggcg"] + wiring["vg_cg"],
+            "gbcas": p["gbcas"], "cbcas": p["cbcas"] + p["cgga"] + wiring["vb_cas"],
+            "gbcasn": p["gbcasn"], "cbcasn": p["cbcasn"] + p["cggb"] + p["cggbld"] + wiring["vb_casn"],
+            "gcg": p["gcg"], "gcg2": p["gcg2"], "gcg3": p["gcg3"], "gmcgg": p["gmcgg"], "gocg": p["gocg"],
+            "cgscg": p["cgscg"], "cgdcg": p["cgdcg"], "gsink": p["gsink"],
+            "cin": p["cin_cg"] + p["cin_fb"] + wiring["in"], "cdcg": p["cdcg_cg"] + p["cdcg_casc"] + wiring["dcg"],
+            "gma": p["gma"], "gmag": p["gmag"], "goa": p["goa"], "cgsa": p["cgsa"], "cgda": p["cgda"],
+            "rlp": p["rlp"], "cp": p["cp"] + wiring["outp"],
+            "cc": p["cc"], "rcs": p["rcs"], "cgcs": p["cgcs"] + wiring["gcs"],
+            "gmcs": p["gmcs"], "gmcs2": p["gmcs2"], "gmcs3": p["gmcs3"], "gocs": p["gocs"],
+            "cx": p["cx_cs"] + p["cx_casc"] + wiring["x"],
+            "gmbld": p["gmbld"], "gmbldg": p["gmbldg"], "cgsbld": p["cgsbld"],
+            "gmb": p["gmb"], "gmbg": p["gmbg"], "gob": p["gob"], "cgsb": p["cgsb"], "cgdb": p["cgdb"],
+            "rln": p["rln"], "cn": p["cn"] + wiring["outn"],
+            "cf": p["cf"], "rf": p["rf"], "cgf": p["cgf"] + (wiring["gf"] + wiring["gfd"]) / 2, "gmf": p["gmf"], "gmfs": p["gmfs"],
+            "sncg": p["sncg"], "snsink": p["snsink"], "sna": p["sna"], "snrlp": p["snrlp"],
+            "sncs": p["sncs"], "snbld": p["snbld"], "snb": p["snb"], "snrln": p["snrln"], "snf": p["snf"],
+        }
+
+
+WIRED_NETS = {"in": "in", "outp": "outp", "outn": "outn", "dcg": "dcg", "x": "x", "vg_cg": "vg_cg",
+              "vb_cas": "vb_cas", "vb_casn": "vb_casn", "gcs": "xcs_gcs", "gf": "xfb_gf", "gfd": "xfb_gfd"}
+COUPLINGS = {
+    "cwindcg": ("in", "dcg"), "cwingcs": ("in", "gcs"), "cwdcgoutp": ("dcg", "outp"), "cwdcggate": ("dcg", "vg_cg"),
+    "cwdcgcas": ("dcg", "vb_cas"), "cwxgcs": ("x", "gcs"), "cwxoutn": ("x", "outn"), "cwxcasn": ("x", "vb_casn"),
+    "cwoutncasn": ("outn", "vb_casn"), "cwoutpcas": ("outp", "vb_cas"), "cwoutpoutn": ("outp", "outn"),
+}
+
+
+def wiring(netlist):
+    """Wiring capacitance of the top cell: couplings between model nodes, and the rest of each node's to ground."""
+    lines = Path(netlist).read_text().splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt elbal "))
+    except StopIteration:
+        raise MeasureError(f"{netlist}: no .subckt elbal") from None
+    grounded = {node: 0.0 for node in WIRED_NETS}
+    coupled = {name: 0.0 for name in COUPLINGS}
+    pairs = {frozenset(nodes): name for name, nodes in COUPLINGS.items()}
+    by_net = {net: node for node, net in WIRED_NETS.items()}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".ends":
+            return grounded, coupled
+        if fields[0][0] not in "cC" or len(fields) < 4:
+            continue
+        try:
+            farads = float(fields[3])
+        except ValueError:
+            raise MeasureError(f"{netlist}: capacitor line {line!r} has no plain value") from None
+        nodes = [by_net.get(net) for net in fields[1:3]]
+        if frozenset(nodes) in pairs:
+            coupled[pairs[frozenset(nodes)]] += farads
+            continue
+        for node in nodes:
+            if node is not None:
+                grounded[node] += farads
+    raise MeasureError(f"{netlist}: .subckt elbal has no .ends")
+
+
+def model_card(values):
+    """A .model line of the compiled module."""
+    pairs = [f"+ {name}={value:.6e}" for name, value in values.items()]
+    return "\n".join([".model elbal_model elbal", *pairs])
+
+
+BENCH = """vdd vsup 0 {{vdd}}
+rsup vsup vddi 1
+iref vddi iref 100u
+vs src 0 dc 0 ac 1
+rs src sig 75
+cboard sig in 1n
+rload outp outn 2k
+cloadp outp 0 0.25p
+cloadn outn 0 0.25p
+{dut}
+.control
+{write}
+ac lin 1 500meg 500meg
+let gain = db(v(outp) - v(outn)) - db(v(in))
+wrdata {name}.dat gain
+.endc
+"""
+
+
+def gain(folder, name, dut, header, netlist, osdi=None):
+    table = run(folder, name, BENCH.format(dut=dut, write=WRITE, name=name), header, netlist, [f"{name}.dat"], osdi)[f"{name}.dat"]
+    return float(real_column(table, "gain")[0])
+
+
+def compile_model(folder):
+    target = folder / "elbal.osdi"
+    if shutil.which("openvaf") is None:
+        raise MeasureError("openvaf not found")
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on {SOURCE}; see {folder / 'openvaf.log'}")
+    return target
+
+
+def main():
+    try:
+        leaves = Fit()
+        leaves.bias()
+        leaves.operating_point()
+        leaves.parameters()
+        wires, couplings = wiring(leaves.netlist)
+        print("model: wiring " + " ".join(f"{node}={farads * 1e15:.1f}f" for node, farads in (wires | couplings).items()), flush=True)
+        values = leaves.card(wires) | couplings
+        card = model_card(values)
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        (leaves.folder / "elbal_model.spice").write_text(f"* Elbal model card, corner {corner}, fitted by model/extract.py\n{card}\n")
+        osdi = compile_model(leaves.folder)
+        model = gain(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
+        transistors = gain(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
+    except MeasureError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    print("model: card " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
+    print(f"model: gcg from dc {leaves.cg_dc_slope:.4g}, gmcs from dc {leaves.cs_dc_slope:.4g}")
+    print(f"gain_model_db = {model:.4f}")
+    print(f"gain_transistors_db = {transistors:.4f}")
+    print(f"gain_err_db = {abs(model - transistors):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
