@@ -6,12 +6,13 @@
 module elbal(in, outp, outn, iref, vdd, vss);
     inout in, outp, outn, iref, vdd, vss;
     electrical in, outp, outn, iref, vdd, vss;
-    electrical dcg, x, gcs, gf, gfd, vg_cg, vb_cas, vb_casn;
+    electrical dcg, x, dbld, gcs, gf, gfd, vg_cg, vb_cas, vb_casn;
 
     // operating point of the leaves
     parameter real vin = 0.75;
     parameter real vdcg = 1.7;
     parameter real vx = 0.8;
+    parameter real vdbld = 2.5;
     parameter real voutp = 2.5;
     parameter real voutn = 2.5;
     parameter real vgcg = 1.9;
@@ -28,7 +29,9 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real viref = 2.4;
     parameter real riref = 5e3 from (0:inf);
 
-    // bias outputs with the total gate capacitance on each
+    // bias outputs with the total gate capacitance on each; the gate charge's
+    // response to a source or drain (cgs, cgd) and the reverse terms (csg, cdg)
+    // are kept apart because the kit's charge model does not make them equal
     parameter real gbcg = 1e-3 from [0:inf);
     parameter real cbcg = 5e-12 from [0:inf);
     parameter real gbcas = 1e-3 from [0:inf);
@@ -44,6 +47,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real gocg = 0 from [0:inf);
     parameter real cgscg = 0.2e-12 from [0:inf);
     parameter real cgdcg = 0.05e-12 from [0:inf);
+    parameter real csgcg = 0.2e-12 from [0:inf);
+    parameter real cdgcg = 0.05e-12 from [0:inf);
     parameter real gsink = 0;
     parameter real cin = 1e-12 from [0:inf);
     parameter real cdcg = 0.3e-12 from [0:inf);
@@ -52,6 +57,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real goa = 0 from [0:inf);
     parameter real cgsa = 0.1e-12 from [0:inf);
     parameter real cgda = 0.02e-12 from [0:inf);
+    parameter real csga = 0.1e-12 from [0:inf);
+    parameter real cdga = 0.02e-12 from [0:inf);
     parameter real rlp = 440 from (0:inf);
     parameter real cp = 0.05e-12 from [0:inf);
 
@@ -66,12 +73,20 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cx = 0.5e-12 from [0:inf);
     parameter real gmbld = 10e-3 from [0:inf);
     parameter real gmbldg = 8e-3 from [0:inf);
+    parameter real gobld = 0;
     parameter real cgsbld = 0.1e-12 from [0:inf);
+    parameter real csgbld = 0.1e-12 from [0:inf);
+    parameter real cgdbld = 0.02e-12 from [0:inf);
+    parameter real cdgbld = 0.02e-12 from [0:inf);
+    parameter real rbld = 440 from (0:inf);
+    parameter real cdbld = 0.1e-12 from [0:inf);
     parameter real gmb = 10e-3 from (0:inf);
     parameter real gmbg = 8e-3 from [0:inf);
     parameter real gob = 0 from [0:inf);
     parameter real cgsb = 0.1e-12 from [0:inf);
     parameter real cgdb = 0.02e-12 from [0:inf);
+    parameter real csgb = 0.1e-12 from [0:inf);
+    parameter real cdgb = 0.02e-12 from [0:inf);
     parameter real rln = 440 from (0:inf);
     parameter real cn = 0.05e-12 from [0:inf);
 
@@ -90,6 +105,7 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real sncs = 0 from [0:inf);
     parameter real snbld = 0 from [0:inf);
     parameter real snb = 0 from [0:inf);
+    parameter real snrbld = 0 from [0:inf);
     parameter real snrln = 0 from [0:inf);
     parameter real snf = 0 from [0:inf);
 
@@ -105,6 +121,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cwoutncasn = 0 from [0:inf);
     parameter real cwoutpcas = 0 from [0:inf);
     parameter real cwoutpoutn = 0 from [0:inf);
+    parameter real cwdbldx = 0 from [0:inf);
+    parameter real cwdbldcasn = 0 from [0:inf);
 
     real u, w, vg;
 
@@ -115,7 +133,16 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(vb_cas, vss) <+ gbcas * (V(vb_cas, vss) - vcas)
                           + ddt(cbcas * V(vb_cas, vss) - cgsa * V(dcg, vss) - cgda * V(outp, vss));
         I(vb_casn, vss) <+ gbcasn * (V(vb_casn, vss) - vcasn)
-                           + ddt(cbcasn * V(vb_casn, vss) - (cgsb + cgsbld) * V(x, vss) - cgdb * V(outn, vss));
+                           + ddt(cbcasn * V(vb_casn, vss) - (cgsb + cgsbld) * V(x, vss) - cgdb * V(outn, vss)
+                                 - cgdbld * V(dbld, vss));
+
+        // charge that the gates' swing puts on the sources and drains
+        I(in, vss) <+ -csgcg * ddt(V(vg_cg, vss));
+        I(dcg, vss) <+ -ddt(cdgcg * V(vg_cg, vss) + csga * V(vb_cas, vss));
+        I(outp, vss) <+ -cdga * ddt(V(vb_cas, vss));
+        I(x, vss) <+ -(csgb + csgbld) * ddt(V(vb_casn, vss));
+        I(outn, vss) <+ -cdgb * ddt(V(vb_casn, vss));
+        I(dbld, vss) <+ -cdgbld * ddt(V(vb_casn, vss));
 
         // input node: sink and capacitance
         u = V(in, vss) - vin;
@@ -148,9 +175,13 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(x, vss) <+ white_noise(sncs, "cs");
         I(x, vss) <+ cx * ddt(V(x, vss));
 
-        // MBLD takes its share of x from the supply through RBLD
-        I(vdd, x) <+ ibld + gmbld * (vx - V(x, vss)) + gmbldg * (V(vb_casn, vss) - vcasn);
-        I(vdd, x) <+ white_noise(snbld, "bld");
+        // MBLD takes its share of x through RBLD
+        I(dbld, x) <+ ibld + gmbld * (vx - V(x, vss)) + gmbldg * (V(vb_casn, vss) - vcasn)
+                      + gobld * (V(dbld, x) - (vdbld - vx));
+        I(dbld, x) <+ white_noise(snbld, "bld");
+        I(vdd, dbld) <+ V(vdd, dbld) / rbld;
+        I(vdd, dbld) <+ white_noise(snrbld, "rbld");
+        I(dbld, vss) <+ cdbld * ddt(V(dbld, vss));
 
         // MB into RLn
         I(outn, x) <+ ics - ibld + gmb * (vx - V(x, vss)) + gmbg * (V(vb_casn, vss) - vcasn)
@@ -175,12 +206,13 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(dcg, vss) <+ ddt(cwindcg * V(dcg, in) + cwdcgoutp * V(dcg, outp) + cwdcggate * V(dcg, vg_cg)
                            + cwdcgcas * V(dcg, vb_cas));
         I(outp, vss) <+ ddt(cwdcgoutp * V(outp, dcg) + cwoutpcas * V(outp, vb_cas) + cwoutpoutn * V(outp, outn));
-        I(x, vss) <+ ddt(cwxgcs * V(x, gcs) + cwxoutn * V(x, outn) + cwxcasn * V(x, vb_casn));
+        I(x, vss) <+ ddt(cwxgcs * V(x, gcs) + cwxoutn * V(x, outn) + cwxcasn * V(x, vb_casn) + cwdbldx * V(x, dbld));
+        I(dbld, vss) <+ ddt(cwdbldx * V(dbld, x) + cwdbldcasn * V(dbld, vb_casn));
         I(outn, vss) <+ ddt(cwxoutn * V(outn, x) + cwoutncasn * V(outn, vb_casn) + cwoutpoutn * V(outn, outp));
         I(gcs, vss) <+ ddt(cwingcs * V(gcs, in) + cwxgcs * V(gcs, x));
         I(vg_cg, vss) <+ ddt(cwdcggate * V(vg_cg, dcg));
         I(vb_cas, vss) <+ ddt(cwdcgcas * V(vb_cas, dcg) + cwoutpcas * V(vb_cas, outp));
-        I(vb_casn, vss) <+ ddt(cwxcasn * V(vb_casn, x) + cwoutncasn * V(vb_casn, outn));
+        I(vb_casn, vss) <+ ddt(cwxcasn * V(vb_casn, x) + cwoutncasn * V(vb_casn, outn) + cwdbldcasn * V(vb_casn, dbld));
 
         // reference pin and bias network
         I(iref, vss) <+ iref0 + (V(iref, vss) - viref) / riref;

@@ -1,6 +1,7 @@
 """Elbal model fitted from its leaves, against the transistors."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -50,7 +51,8 @@ class Fit:
         nets = " ".join(f"v({net})" for net in BIAS_NETS)
         table = self.deck("bias", f"""
 vdd vdd 0 {{vdd}}
-iref vdd iref dc 100u
+vreference reference 0 {{vdd}}
+iref reference iref dc 100u
 xbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias
 .control
 {WRITE}
@@ -221,6 +223,8 @@ wrdata noise_{name}_{port}.dat onoise_spectrum
 {instance}
 .control
 {WRITE}
+* Converge tightly, since the cubic term is a small part of each point
+option reltol=1e-7 abstol=1e-15 vntol=1e-9
 dc {swept} {centre - 0.1:.6f} {centre + 0.1:.6f} {step}
 let current = -i({probe})
 wrdata dc_{name}.dat current
@@ -233,9 +237,8 @@ wrdata dc_{name}.dat current
         volts, bias = self.volts, self.bias_v
         params = {}
 
-        # bias leaf outputs
-        held = "\n".join(f"v{net} {net} 0 dc {bias[net]}" for net in ("vg_cs", "vg_f", "vb_sink"))
-        bias_instance = f"vdd vdd 0 {{vdd}}\niref vdd iref dc 100u\n{held}\nxbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias"
+        # bias leaf outputs; vg_cs, vg_f and vb_sink stay free, as only resistors and gates load them
+        bias_instance = f"vdd vdd 0 {{vdd}}\niref vdd iref dc 100u\nxbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias"
         y, _ = self.admittances("bias", bias_instance, ["vg_cg", "vb_cas", "vb_casn"])
         params |= fit.bias_parameters(y)
 
@@ -248,10 +251,9 @@ wrdata dc_{name}.dat current
         params["sncg"] = noise["dcg"]
         params["snsink"] = fit.split_noise(noise["in"], noise["dcg"], "sink")
         volts_swept, current = self.sweep("cg", cg_instance, held, "vin", volts["in"], "vdcg")
-        slope, second, third = fit.taylor(volts_swept, current, volts["in"])
+        _, second, third = fit.taylor(volts_swept, current, volts["in"])
         # The drive of MCG is the fall of in, so odd terms change sign
         params["gcg2"], params["gcg3"] = second, -third
-        self.cg_dc_slope = -slope
 
         # CS leaf
         cs_instance = f"vgcs vg_cs 0 {bias['vg_cs']}\nxcs in x dbld vg_cs vb_casn 0 elbal_cs"
@@ -267,9 +269,8 @@ wrdata dc_{name}.dat current
         volts_swept, current = self.sweep("cs", leaf, gate_held, "vgcs", bias["vg_cs"], "vx")
         # x takes the MCS current less MBLD's, which the dbld source gives back
         _, bleed = self.sweep("bld", leaf, gate_held, "vgcs", bias["vg_cs"], "vdbld")
-        slope, second, third = fit.taylor(volts_swept, current + bleed, bias["vg_cs"])
+        _, second, third = fit.taylor(volts_swept, current + bleed, bias["vg_cs"])
         params["gmcs2"], params["gmcs3"] = second, third
-        self.cs_dc_slope = slope
 
         # cascode leaf
         casc_instance = "vdd vdd 0 {vdd}\nxcasc dcg x dbld vb_cas vb_casn outp outn vdd 0 elbal_casc"
@@ -277,12 +278,14 @@ wrdata dc_{name}.dat current
         y, _ = self.admittances("casc", casc_instance, ports)
         params |= fit.cascode_parameters(y, "p")
         params |= fit.cascode_parameters(y, "n")
+        params |= fit.bleed_parameters(y)
         held = "\n".join(f"v{port} {port} 0 dc {(volts | bias)[port]}" for port in ports)
-        noise = self.noise("casc", casc_instance, held, ["dcg", "outp", "x", "outn"])
+        noise = self.noise("casc", casc_instance, held, ["dcg", "outp", "x", "outn", "dbld"])
         params["sna"] = noise["dcg"]
         params["snrlp"] = fit.split_noise(noise["outp"], noise["dcg"], "RLp")
         params["snb"] = noise["x"]
         params["snrln"] = fit.split_noise(noise["outn"], noise["x"], "RLn")
+        params["snrbld"] = noise["dbld"]
 
         # feedback leaf
         fb_instance = f"vdd vdd 0 {{vdd}}\nvgf vg_f 0 {bias['vg_f']}\nxfb outp outn in vg_f vdd 0 elbal_fb"
@@ -299,7 +302,7 @@ wrdata dc_{name}.dat current
         """The model's instance parameters, with the wiring capacitance of each node added."""
         p, volts, currents, bias = self.params, self.volts, self.currents, self.bias_v
         return {
-            "vin": volts["in"], "vdcg": volts["dcg"], "vx": volts["x"], "voutp": volts["outp"], "voutn": volts["outn"],
+            "vin": volts["in"], "vdcg": volts["dcg"], "vx": volts["x"], "vdbld": volts["dbld"], "voutp": volts["outp"], "voutn": volts["outn"],
             "vgcg": bias["vg_cg"], "vgcs": bias["vg_cs"], "vgf": bias["vg_f"], "vcas": bias["vb_cas"], "vcasn": bias["vb_casn"],
             "icg": currents["icg"], "ics": currents["ics"], "ibld": currents["ibld"], "imf": currents["imf"],
             "ibias": self.ibias, "iref0": 100e-6, "viref": self.viref, "riref": self.riref,
@@ -307,29 +310,43 @@ wrdata dc_{name}.dat current
             "gbcas": p["gbcas"], "cbcas": p["cbcas"] + p["cgga"] + wiring["vb_cas"],
             "gbcasn": p["gbcasn"], "cbcasn": p["cbcasn"] + p["cggb"] + p["cggbld"] + wiring["vb_casn"],
             "gcg": p["gcg"], "gcg2": p["gcg2"], "gcg3": p["gcg3"], "gmcgg": p["gmcgg"], "gocg": p["gocg"],
-            "cgscg": p["cgscg"], "cgdcg": p["cgdcg"], "gsink": p["gsink"],
+            "cgscg": p["cgscg"], "cgdcg": p["cgdcg"], "csgcg": p["csgcg"], "cdgcg": p["cdgcg"], "gsink": p["gsink"],
             "cin": p["cin_cg"] + p["cin_fb"] + wiring["in"], "cdcg": p["cdcg_cg"] + p["cdcg_casc"] + wiring["dcg"],
-            "gma": p["gma"], "gmag": p["gmag"], "goa": p["goa"], "cgsa": p["cgsa"], "cgda": p["cgda"],
+            "gma": p["gma"], "gmag": p["gmag"], "goa": p["goa"], "cgsa": p["cgsa"], "cgda": p["cgda"], "csga": p["csga"], "cdga": p["cdga"],
             "rlp": p["rlp"], "cp": p["cp"] + wiring["outp"],
             "cc": p["cc"], "rcs": p["rcs"], "cgcs": p["cgcs"] + wiring["gcs"],
             "gmcs": p["gmcs"], "gmcs2": p["gmcs2"], "gmcs3": p["gmcs3"], "gocs": p["gocs"],
             "cx": p["cx_cs"] + p["cx_casc"] + wiring["x"],
-            "gmbld": p["gmbld"], "gmbldg": p["gmbldg"], "cgsbld": p["cgsbld"],
-            "gmb": p["gmb"], "gmbg": p["gmbg"], "gob": p["gob"], "cgsb": p["cgsb"], "cgdb": p["cgdb"],
+            "gmbld": p["gmbld"], "gmbldg": p["gmbldg"], "gobld": p["gobld"], "cgsbld": p["cgsbld"], "csgbld": p["csgbld"],
+            "cgdbld": p["cgdbld"], "cdgbld": p["cdgbld"], "rbld": p["rbld"],
+            "cdbld": p["cdbld_cs"] + p["cdbld_casc"] + wiring["dbld"],
+            "gmb": p["gmb"], "gmbg": p["gmbg"], "gob": p["gob"], "cgsb": p["cgsb"], "cgdb": p["cgdb"], "csgb": p["csgb"], "cdgb": p["cdgb"],
             "rln": p["rln"], "cn": p["cn"] + wiring["outn"],
             "cf": p["cf"], "rf": p["rf"], "cgf": p["cgf"] + (wiring["gf"] + wiring["gfd"]) / 2, "gmf": p["gmf"], "gmfs": p["gmfs"],
             "sncg": p["sncg"], "snsink": p["snsink"], "sna": p["sna"], "snrlp": p["snrlp"],
-            "sncs": p["sncs"], "snbld": p["snbld"], "snb": p["snb"], "snrln": p["snrln"], "snf": p["snf"],
+            "sncs": p["sncs"], "snbld": p["snbld"], "snb": p["snb"], "snrln": p["snrln"], "snrbld": p["snrbld"], "snf": p["snf"],
         }
 
 
-WIRED_NETS = {"in": "in", "outp": "outp", "outn": "outn", "dcg": "dcg", "x": "x", "vg_cg": "vg_cg",
+WIRED_NETS = {"in": "in", "outp": "outp", "outn": "outn", "dcg": "dcg", "x": "x", "dbld": "dbld", "vg_cg": "vg_cg",
               "vb_cas": "vb_cas", "vb_casn": "vb_casn", "gcs": "xcs_gcs", "gf": "xfb_gf", "gfd": "xfb_gfd"}
 COUPLINGS = {
     "cwindcg": ("in", "dcg"), "cwingcs": ("in", "gcs"), "cwdcgoutp": ("dcg", "outp"), "cwdcggate": ("dcg", "vg_cg"),
     "cwdcgcas": ("dcg", "vb_cas"), "cwxgcs": ("x", "gcs"), "cwxoutn": ("x", "outn"), "cwxcasn": ("x", "vb_casn"),
     "cwoutncasn": ("outn", "vb_casn"), "cwoutpcas": ("outp", "vb_cas"), "cwoutpoutn": ("outp", "outn"),
+    "cwdbldx": ("dbld", "x"), "cwdbldcasn": ("dbld", "vb_casn"),
 }
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 3.1e-14 or 40f; None when it is no plain number."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if match is None:
+        return None
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def wiring(netlist):
@@ -351,10 +368,9 @@ def wiring(netlist):
             return grounded, coupled
         if fields[0][0] not in "cC" or len(fields) < 4:
             continue
-        try:
-            farads = float(fields[3])
-        except ValueError:
-            raise MeasureError(f"{netlist}: capacitor line {line!r} has no plain value") from None
+        farads = spice_number(fields[3])
+        if farads is None:
+            raise MeasureError(f"{netlist}: capacitor line {line!r} has no plain value")
         nodes = [by_net.get(net) for net in fields[1:3]]
         if frozenset(nodes) in pairs:
             coupled[pairs[frozenset(nodes)]] += farads
@@ -406,26 +422,31 @@ def compile_model(folder):
     return target
 
 
+def fit_and_compare():
+    """Fit the model at the corner that signoff gives, and take the gain of model and transistors."""
+    leaves = Fit()
+    leaves.bias()
+    leaves.operating_point()
+    leaves.parameters()
+    wires, couplings = wiring(leaves.netlist)
+    print("model: wiring " + " ".join(f"{node}={farads * 1e15:.1f}f" for node, farads in (wires | couplings).items()), flush=True)
+    values = leaves.card(wires) | couplings
+    card = model_card(values)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    (leaves.folder / "elbal_model.spice").write_text(f"* Elbal model card, corner {corner}, fitted by model/extract.py\n{card}\n")
+    osdi = compile_model(leaves.folder)
+    model = gain(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
+    transistors = gain(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
+    return values, model, transistors
+
+
 def main():
     try:
-        leaves = Fit()
-        leaves.bias()
-        leaves.operating_point()
-        leaves.parameters()
-        wires, couplings = wiring(leaves.netlist)
-        print("model: wiring " + " ".join(f"{node}={farads * 1e15:.1f}f" for node, farads in (wires | couplings).items()), flush=True)
-        values = leaves.card(wires) | couplings
-        card = model_card(values)
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        (leaves.folder / "elbal_model.spice").write_text(f"* Elbal model card, corner {corner}, fitted by model/extract.py\n{card}\n")
-        osdi = compile_model(leaves.folder)
-        model = gain(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
-        transistors = gain(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
+        values, model, transistors = fit_and_compare()
     except MeasureError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     print("model: card " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
-    print(f"model: gcg from dc {leaves.cg_dc_slope:.4g}, gmcs from dc {leaves.cs_dc_slope:.4g}")
     print(f"gain_model_db = {model:.4f}")
     print(f"gain_transistors_db = {transistors:.4f}")
     print(f"gain_err_db = {abs(model - transistors):.4f}")

@@ -45,8 +45,8 @@ def _cap(y, row, column, hertz):
 def cg_parameters(y, hertz=FIT_HZ):
     """MCG and the sink, from the CG leaf with in, dcg and vg_cg held.
 
-    Gate capacitances are the gate charge's response to the source and drain, which the
-    charge model of the kit does not make equal to the reverse terms.
+    The gate charge's response to the source and drain (cgs, cgd) and the reverse terms
+    (csg, cdg) are taken apart, because the kit's charge model does not make them equal.
     """
     gocg = y["dcg", "dcg"].real
     cgs = -_cap(y, "vg_cg", "in", hertz)
@@ -58,6 +58,8 @@ def cg_parameters(y, hertz=FIT_HZ):
         "gsink": _check("gsink", y["in", "in"].real + y["dcg", "in"].real, -0.1, 0.1, "S"),
         "cgscg": _check("cgscg", cgs, 0, 1e-10, "F"),
         "cgdcg": _check("cgdcg", cgd, 0, 1e-10, "F"),
+        "csgcg": _check("csgcg", -_cap(y, "in", "vg_cg", hertz), 0, 1e-10, "F"),
+        "cdgcg": _check("cdgcg", -_cap(y, "dcg", "vg_cg", hertz), 0, 1e-10, "F"),
         "cggcg": _check("cggcg", _cap(y, "vg_cg", "vg_cg", hertz), 0, 1e-10, "F"),
         "cin_cg": _check("cin_cg", _cap(y, "in", "in", hertz), 0, 1e-10, "F"),
         "cdcg_cg": _check("cdcg_cg", _cap(y, "dcg", "dcg", hertz), 0, 1e-10, "F"),
@@ -85,7 +87,8 @@ def cs_parameters(y, gate, low, hertz=FIT_HZ):
     w = _omega(hertz)
     cc, shunt = gate_node(y["in", "in"], gate, hertz, "MCS")
     _, low_shunt = gate_node(low["y_in_in"], low["gate"], low["hertz"], "MCS")
-    gmbld = -y["dbld", "x"].real
+    gobld = -y["x", "dbld"].real
+    gmbld = -y["dbld", "x"].real - gobld
     cgs = -_cap(y, "vb_casn", "x", hertz)
     return {
         "cc": _check("cc", cc, 1e-13, 1e-9, "F"),
@@ -94,8 +97,13 @@ def cs_parameters(y, gate, low, hertz=FIT_HZ):
         "gmcs": _check("gmcs", (y["x", "in"] / gate).real, 1e-4, 1, "S"),
         "gmbld": _check("gmbld", gmbld, 0, 1, "S"),
         "gmbldg": _check("gmbldg", y["dbld", "vb_casn"].real, 0, 1, "S"),
-        "gocs": _check("gocs", y["x", "x"].real - gmbld, -0.01, 0.1, "S"),
+        "gobld": _check("gobld", gobld, -1e-3, 0.1, "S"),
+        "gocs": _check("gocs", y["x", "x"].real - gmbld - gobld, -0.01, 0.1, "S"),
+        "cgdbld": _check("cgdbld", -_cap(y, "vb_casn", "dbld", hertz), 0, 1e-10, "F"),
+        "cdgbld": _check("cdgbld", -_cap(y, "dbld", "vb_casn", hertz), 0, 1e-10, "F"),
+        "cdbld_cs": _check("cdbld_cs", _cap(y, "dbld", "dbld", hertz), 0, 1e-10, "F"),
         "cgsbld": _check("cgsbld", cgs, 0, 1e-10, "F"),
+        "csgbld": _check("csgbld", -_cap(y, "x", "vb_casn", hertz), 0, 1e-10, "F"),
         "cggbld": _check("cggbld", _cap(y, "vb_casn", "vb_casn", hertz), 0, 1e-10, "F"),
         "cx_cs": _check("cx_cs", _cap(y, "x", "x", hertz), 0, 1e-10, "F"),
     }
@@ -117,9 +125,19 @@ def cascode_parameters(y, side, hertz=FIT_HZ):
         f"rl{side}": _check(f"rl{side}", 1 / (y[output, output].real - conductance), 10, 1e5, "ohm"),
         f"cgs{device}": _check(f"cgs{device}", cgs, 0, 1e-10, "F"),
         f"cgd{device}": _check(f"cgd{device}", cgd, 0, 1e-10, "F"),
+        f"csg{device}": _check(f"csg{device}", -_cap(y, source, gate, hertz), 0, 1e-10, "F"),
+        f"cdg{device}": _check(f"cdg{device}", -_cap(y, output, gate, hertz), 0, 1e-10, "F"),
         f"cgg{device}": _check(f"cgg{device}", _cap(y, gate, gate, hertz), 0, 1e-10, "F"),
         f"c{side}": _check(f"c{side}", _cap(y, output, output, hertz), 0, 1e-10, "F"),
         node: _check(node, _cap(y, source, source, hertz), 0, 1e-10, "F"),
+    }
+
+
+def bleed_parameters(y, hertz=FIT_HZ):
+    """RBLD and the capacitance at dbld from the cascode leaf."""
+    return {
+        "rbld": _check("rbld", 1 / y["dbld", "dbld"].real, 10, 1e5, "ohm"),
+        "cdbld_casc": _check("cdbld_casc", _cap(y, "dbld", "dbld", hertz), 0, 1e-10, "F"),
     }
 
 
