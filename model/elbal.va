@@ -97,7 +97,7 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real gmf = 0.3e-3 from [0:inf);
     parameter real gmfs = 0.3e-3 from [0:inf);
 
-    // noise current densities, A^2/Hz
+    // noise current densities, A^2/Hz; RCS and RF are in the noise of MCS and MF
     parameter real sncg = 0 from [0:inf);
     parameter real snsink = 0 from [0:inf);
     parameter real sna = 0 from [0:inf);
@@ -106,6 +106,9 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real snbld = 0 from [0:inf);
     parameter real snb = 0 from [0:inf);
     parameter real snrbld = 0 from [0:inf);
+    parameter real snbcg = 0 from [0:inf);
+    parameter real snbcas = 0 from [0:inf);
+    parameter real snbcasn = 0 from [0:inf);
     parameter real snrln = 0 from [0:inf);
     parameter real snf = 0 from [0:inf);
 
@@ -135,6 +138,9 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(vb_casn, vss) <+ gbcasn * (V(vb_casn, vss) - vcasn)
                            + ddt(cbcasn * V(vb_casn, vss) - (cgsb + cgsbld) * V(x, vss) - cgdb * V(outn, vss)
                                  - cgdbld * V(dbld, vss));
+        I(vg_cg, vss) <+ white_noise(snbcg, "bias_cg");
+        I(vb_cas, vss) <+ white_noise(snbcas, "bias_cas");
+        I(vb_casn, vss) <+ white_noise(snbcasn, "bias_casn");
 
         // charge that the gates' swing puts on the sources and drains
         I(in, vss) <+ -csgcg * ddt(V(vg_cg, vss));
@@ -167,7 +173,6 @@ module elbal(in, outp, outn, iref, vdd, vss);
         // MCS gate through CIN, biased by RCS
         I(in, gcs) <+ cc * ddt(V(in, gcs));
         I(gcs, vss) <+ (V(gcs, vss) - vgcs) / rcs + cgcs * ddt(V(gcs, vss));
-        I(gcs, vss) <+ white_noise(4 * `P_K * $temperature / rcs, "rcs");
 
         // MCS into x
         vg = V(gcs, vss) - vgcs;

@@ -1,5 +1,6 @@
 """Elbal model fitted from its leaves, against the transistors."""
 
+import math
 import os
 import re
 import shutil
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.noise import noise_factor
 from measure.table import complex_column, real_column
 from model import fit
 from model.ngspice import environment, run
@@ -241,6 +243,9 @@ wrdata dc_{name}.dat current
         bias_instance = f"vdd vdd 0 {{vdd}}\niref vdd iref dc 100u\nxbias iref {' '.join(BIAS_NETS)} vdd 0 elbal_bias"
         y, _ = self.admittances("bias", bias_instance, ["vg_cg", "vb_cas", "vb_casn"])
         params |= fit.bias_parameters(y)
+        held = "\n".join(f"v{net} {net} 0 dc {bias[net]}" for net in ("vg_cg", "vb_cas", "vb_casn"))
+        noise = self.noise("bias", bias_instance, held, ["vg_cg", "vb_cas", "vb_casn"])
+        params |= {"snbcg": noise["vg_cg"], "snbcas": noise["vb_cas"], "snbcasn": noise["vb_casn"]}
 
         # CG leaf
         cg_instance = f"vsink vb_sink 0 {bias['vb_sink']}\nxcg in dcg vg_cg vb_sink 0 elbal_cg"
@@ -325,6 +330,7 @@ wrdata dc_{name}.dat current
             "cf": p["cf"], "rf": p["rf"], "cgf": p["cgf"] + (wiring["gf"] + wiring["gfd"]) / 2, "gmf": p["gmf"], "gmfs": p["gmfs"],
             "sncg": p["sncg"], "snsink": p["snsink"], "sna": p["sna"], "snrlp": p["snrlp"],
             "sncs": p["sncs"], "snbld": p["snbld"], "snb": p["snb"], "snrln": p["snrln"], "snrbld": p["snrbld"], "snf": p["snf"],
+            "snbcg": p["snbcg"], "snbcas": p["snbcas"], "snbcasn": p["snbcasn"],
         }
 
 
@@ -391,9 +397,10 @@ BENCH = """vdd vsup 0 {{vdd}}
 rsup vsup vddi 1
 iref vddi iref 100u
 vs src 0 dc 0 ac 1
-rs src sig 75
+* 75 ohm source at 290 K, since a resistor's temp is an offset from 27 C
+rs src sig 75 temp=-10.15
 cboard sig in 1n
-rload outp outn 2k
+rload outp outn 2k noisy=0
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 {dut}
@@ -402,13 +409,21 @@ cloadn outn 0 0.25p
 ac lin 1 500meg 500meg
 let gain = db(v(outp) - v(outn)) - db(v(in))
 wrdata {name}.dat gain
+noise v(outp,outn) vs lin 1 500meg 500meg
+setplot noise1
+let inoise = inoise_spectrum
+wrdata {name}_noise.dat inoise
 .endc
 """
 
 
-def gain(folder, name, dut, header, netlist, osdi=None):
-    table = run(folder, name, BENCH.format(dut=dut, write=WRITE, name=name), header, netlist, [f"{name}.dat"], osdi)[f"{name}.dat"]
-    return float(real_column(table, "gain")[0])
+def gain_and_noise(folder, name, dut, header, netlist, osdi=None):
+    """Differential gain from the pin in, and the noise figure, at 500 MHz on the bench's source and load."""
+    tables = run(folder, name, BENCH.format(dut=dut, write=WRITE, name=name), header, netlist,
+                 [f"{name}.dat", f"{name}_noise.dat"], osdi)
+    gain_db = float(real_column(tables[f"{name}.dat"], "gain")[0])
+    factor = noise_factor(real_column(tables[f"{name}_noise.dat"], "inoise"))[0]
+    return gain_db, 10 * math.log10(factor)
 
 
 def compile_model(folder):
@@ -435,8 +450,8 @@ def fit_and_compare():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     (leaves.folder / "elbal_model.spice").write_text(f"* Elbal model card, corner {corner}, fitted by model/extract.py\n{card}\n")
     osdi = compile_model(leaves.folder)
-    model = gain(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
-    transistors = gain(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
+    model = gain_and_noise(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
+    transistors = gain_and_noise(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
     return values, model, transistors
 
 
@@ -447,9 +462,11 @@ def main():
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     print("model: card " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
-    print(f"gain_model_db = {model:.4f}")
-    print(f"gain_transistors_db = {transistors:.4f}")
-    print(f"gain_err_db = {abs(model - transistors):.4f}")
+    print(f"nf_model_db = {model[1]:.4f}")
+    print(f"nf_transistors_db = {transistors[1]:.4f}")
+    print(f"gain_model_db = {model[0]:.4f}")
+    print(f"gain_transistors_db = {transistors[0]:.4f}")
+    print(f"gain_err_db = {abs(model[0] - transistors[0]):.4f}")
     return 0
 
 

@@ -226,8 +226,8 @@ def fit_synthetic(tmp_path, monkeypatch, leaves):
 
 
 def test_synthetic_leaves(tmp_path, monkeypatch):
-    values, model, synthetic = fit_synthetic(tmp_path, monkeypatch, CASES / "synthetic_leaves.spice")
-    print(f"model {model:.4f} dB, synthetic core {synthetic:.4f} dB")
+    values, (model, model_nf), (synthetic, synthetic_nf) = fit_synthetic(tmp_path, monkeypatch, CASES / "synthetic_leaves.spice")
+    print(f"model {model:.4f} dB, synthetic core {synthetic:.4f} dB; noise figure {model_nf:.3f} and {synthetic_nf:.3f} dB")
     expected = {
         "gcg": 17e-3, "gmcgg": 15e-3, "gocg": 0.4e-3, "gsink": 0.125e-3, "gcg2": 40e-3, "gcg3": 5e-3,
         "cgscg": 250e-15, "cgdcg": 50e-15, "cin": 470e-15, "cdcg": 640e-15,
@@ -248,6 +248,7 @@ def test_synthetic_leaves(tmp_path, monkeypatch):
     assert values["snrbld"] == pytest.approx(4 * BOLTZMANN * 300.15 / 430, rel=1e-3)
     assert values["sncg"] == pytest.approx(0, abs=1e-30)
     assert abs(model - synthetic) < 0.005
+    assert abs(model_nf - synthetic_nf) < 0.02
 
 
 def test_missing_leaf_fails(tmp_path, monkeypatch):
