@@ -258,6 +258,43 @@ The core is drawn by ``layout/elbal.tcl`` and measures 347 x 438 um (0.152 mm2).
 
 The 159 fF at ``in`` is what the layout costs S11: -9.70 dB on the schematic and -8.93 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.82 against 4.93 dB at slow_hot). The extracted netlist holds each finger as a device of its own (MCS as 64 devices of 9 um), and the kit's model gives each instance its own gate and substrate network. This is the likely cause, but it was not separated further.
 
+Behavioural model
+-----------------
+
+``model/elbal.va`` is fitted by the ``model`` bench (``model/extract.py``) from the five leaves, each simulated on its own at the corner's models, temperature and supply. The bias leaf gives the gate voltages at 100 uA. The operating point of the signal leaves follows from passes between them: the CG leaf finds the level of ``in`` with MF's current injected, the FB leaf gives MF's current, and the CS and cascode leaves give the voltage at ``x`` as the crossing of two swept currents. MB and MBLD share ``x`` with a loop gain near -1, so a plain pass between those two leaves diverged (below). The passes stop when no node moves by 0.5 mV, after 5 to 7 passes.
+
+Each leaf is then held at its operating point and driven at one port at a time, and its admittances at 500 MHz give the transconductances, output conductances and capacitances, with RCS and RF taken at 1 MHz. The noise current into each held port at 500 MHz gives the noise densities, and DC sweeps of 200 mV fitted over +-50 mV give the second- and third-order terms of MCG and MCS. The wiring of the drawn core is read from the capacitors of the extracted netlist. A coupling between two model nodes stays a coupling, and the rest goes to ground. The model never reads a simulated result of the top level.
+
+The fit on the schematic leaves agrees with the extracted core within 0.13 dB at 500 MHz at the four corners, and the model is low at every one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dB)
+     - Extracted core (dB)
+     - gain_err_db
+   * - tt
+     - 18.41
+     - 18.53
+     - 0.12
+   * - slow_hot
+     - 17.55
+     - 17.65
+     - 0.10
+   * - slow_cold
+     - 19.69
+     - 19.80
+     - 0.11
+   * - fast_cold
+     - 19.04
+     - 19.17
+     - 0.13
+
+These are ``signoff sim signoff/elbal.toml model --corner C`` runs on the extracted core. Against the schematic top level (``--schematic``) the error is 0.02 dB at tt, so most of the 0.1 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, so the layout's capacitance is counted twice in part. This was not separated further. The model's noise figure at 500 MHz reads 0.2 dB above the transistors' (3.99 against 3.78 dB at tt, 4.49 against 4.29 dB at slow_hot, same runs), as the noise densities are white and uncorrelated and the induced gate noise of MCG is not modelled.
+
+With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.66 dB at tt while the model, fitted from the unchanged leaves, keeps 18.35 dB, and gain_err_db is 17.7 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
+
 Failures met on the way
 -----------------------
 
@@ -301,3 +338,18 @@ Output capacitance out of balance
 
 Stability case of the review
   MF fifteen times wider did not make the loop ring in the first cut (ring_ratio 0.019 at worst), because MF then takes most of the sink current from MCG, and the loop gain falls with gcg. The review's case is kept as the planted case ``mf_wide``, listed as a miss. In the first cut a second case (``mf_wide_fed``) grew the sink to 9 devices to carry MF's current, and the loop then latched, which the stability row caught. A sink of 9 devices does not fit the drawn core, so the case now cuts the RSINK units to 2 um and narrows MFR, which puts 1.4 mA into MF with 2.9 mA left in the CG (``dcop``, schematic). The loop still stays stable (ring_ratio 0.026 at worst, ``signoff sim`` of ``stab`` on the patched copy, extracted), so it is listed as a miss too. MF thirty times wider no longer fits the layout. The measurement itself is shown to catch a latch by ``tests/test_measure_stab.py``.
+
+Operating point of the model fit
+  The first fit passed the CS leaf's current at ``x`` to the cascode leaf as a current source. MB and MBLD share ``x``, so each pass corrected the last by about its own size, and the passes diverged (1.1 V, then 22 V, at tt, model bench on the schematic leaves). The cascode and CS leaves now sweep ``x`` and the fit takes the crossing of their currents.
+
+Bias nets that move with the signal
+  The first model held every bias net ideal and read 0.36 dB high at tt against the extracted core (``model`` bench). At 500 MHz ``vb_casn`` moves by 0.65 times ``v(in)``, ``vb_cas`` by 0.31 and ``vg_cg`` by 0.06 (the model bench's transistor deck at tt, rerun by hand with these nets printed, extracted), because capacitors alone decouple them. The model now has these three nets as nodes, with the bias leaf's admittance and the gates' charge. The admittance is taken with ``vg_cs``, ``vg_f`` and ``vb_sink`` left free, because holding ``vg_cs`` held the source of MBR and made ``vb_casn`` look stiffer than it is. The drain of MBLD became a node too, as its Cgd carries the swing of ``dbld`` onto ``vb_casn``. The error at tt fell to 0.12 dB.
+
+Gate charge of the kit's model
+  Reading each gate's capacitance as one reciprocal capacitor gave a negative capacitance at ``dcg``, because the kit's charge-based model does not make a gate's response to its source equal to the source's response to its gate. The model now keeps both terms for each gate.
+
+A compiler limit
+  With eleven wiring couplings written as two-terminal branches between model nodes, the compiled model gave NaN at the operating point, while nine or fewer worked, whichever were left out. The couplings are now written as charge on each node's branch to ``vss``, which keeps the same equations and works.
+
+Powers in the synthetic test leaves
+  The test leaves of ``tests/cases/synthetic_leaves.spice`` first wrote the cubic terms with ``^``, which in a B source loses the sign of a negative base, and the fitted third-order term came back with the wrong sign. The powers are written as products.

@@ -1,0 +1,137 @@
+"""Results tables of the README and the datasheet."""
+
+import csv
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build/signoff/elbal/spec/values.csv"
+README = ROOT / "README.md"
+TABLE = ROOT / "doc/results.rst"
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+START = "<!-- results: written by doc/results.py, do not edit by hand -->"
+END = "<!-- end of results -->"
+RUN_NAME = "signoff run signoff/elbal.toml (make test), extracted core"
+
+# row, parameter, conditions, limit, digits
+ROWS = (
+    ("gain", "Differential voltage gain", "least from 48 to 860 MHz", "13 dB min", 2),
+    ("function", "Transient gain at 500 MHz", "after power-up, -40 dBm tone, weaker output doubled", "13 dB min", 2),
+    ("nf", "Noise figure", "largest from 48 to 860 MHz, source at 290 K", "5.5 dB max", 2),
+    ("s11", "S11 against 75 ohm", "largest from 48 to 860 MHz", "-8 dB max", 2),
+    ("gain_imbalance", "Gain imbalance", "860 MHz, 30 mismatch samples a corner", "1 dB max", 2),
+    ("phase_imbalance", "Phase error from 180 degrees", "860 MHz, 30 mismatch samples a corner", "5 deg max", 2),
+    ("ip1db", "Input 1 dB compression point", "500 MHz, available source power", "-22 dBm min", 1),
+    ("power", "Supply power", "tt only, reference current included", "24 mW max", 2),
+    ("stability", "Ring ratio after an input pulse", "source 50, 75 and 100 ohm", "0.1 max", 4),
+    ("model_gain", "Model gain error", "500 MHz, model against the transistors", "0.5 dB max", 2),
+)
+UNITS = {"gain": "dB", "function": "dB", "nf": "dB", "s11": "dB", "gain_imbalance": "dB",
+         "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB"}
+
+
+class ResultsError(Exception):
+    """The run's values cannot make the tables."""
+
+
+def read_values(path):
+    """{row: [(corner, where, value)]} of a values.csv that signoff wrote."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise ResultsError(f"{path}: cannot read; run make test first") from None
+    rows = {}
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise ResultsError(f"{path}: header must hold row, where and value")
+    for number, line in enumerate(reader, start=2):
+        where = line["where"] or ""
+        corner = where.split()[0] if where else ""
+        if corner not in CORNERS:
+            raise ResultsError(f"{path}: line {number}: corner {where!r} is not one of {', '.join(CORNERS)}")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise ResultsError(f"{path}: line {number}: value {line['value']!r} of {line['row']} is not a number") from None
+        rows.setdefault(line["row"], []).append((corner, where, value))
+    return rows
+
+
+def summary(entries, row):
+    """Least, typical and greatest value of a row; typical is tt, or the median of the tt samples."""
+    if not entries:
+        raise ResultsError(f"row {row} has no value")
+    values = [value for _, _, value in entries]
+    typical = [value for corner, _, value in entries if corner == "tt"]
+    if not typical:
+        raise ResultsError(f"row {row} has no value at tt")
+    least = min(entries, key=lambda entry: entry[2])
+    greatest = max(entries, key=lambda entry: entry[2])
+    return {"min": min(values), "typ": statistics.median(typical), "max": max(values),
+            "min_where": least[1], "max_where": greatest[1], "count": len(values),
+            "corners": sorted({corner for corner, _, _ in entries}, key=CORNERS.index)}
+
+
+def table_rows(values):
+    """The table's lines as (parameter, conditions, min, typ, max, unit, limit)."""
+    lines = []
+    for row, parameter, conditions, limit, digits in ROWS:
+        if row not in values:
+            raise ResultsError(f"row {row} is missing from the run")
+        figures = summary(values[row], row)
+        if row != "power" and figures["corners"] != list(CORNERS):
+            raise ResultsError(f"row {row} has values at {', '.join(figures['corners'])} only")
+
+        def number(value):
+            return f"{value:.{digits}f}"
+
+        single = figures["count"] == 1
+        lines.append((parameter, conditions, "" if single else number(figures["min"]), number(figures["typ"]),
+                      "" if single else number(figures["max"]), UNITS[row], limit))
+    return lines
+
+
+def markdown(lines):
+    text = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit |", "|---|---|---|---|---|---|---|"]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def restructured(lines):
+    text = [".. Written by doc/results.py from the values of " + RUN_NAME + "; do not edit by hand.", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 22 30 8 8 8 6 10", "",
+            "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Limit"]
+    for line in lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {field}" if field else "     -" for field in line[1:]]
+    return "\n".join(text) + "\n"
+
+
+def replace_block(text, block):
+    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise ResultsError(f"{README}: needs exactly one results block between its markers")
+    return pattern.sub(lambda _: f"{START}\n{block}\n{END}", text)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = Path(argv[0]) if argv else RUN
+    try:
+        print(f"results: reading {run}")
+        lines = table_rows(read_values(run))
+        TABLE.write_text(restructured(lines))
+        print(f"results: wrote {TABLE.relative_to(ROOT)}")
+        README.write_text(replace_block(README.read_text(), markdown(lines)))
+        print(f"results: wrote the table of {README.relative_to(ROOT)}")
+    except ResultsError as error:
+        print(f"results: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

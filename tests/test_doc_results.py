@@ -1,0 +1,94 @@
+"""Results table tests."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import results  # noqa: E402
+
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{where},{value},dB,configured" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def full_run():
+    rows = []
+    for row, *_ in results.ROWS:
+        if row == "power":
+            rows.append((row, "tt", 20.9))
+            continue
+        for index, corner in enumerate(CORNERS):
+            if row in ("gain_imbalance", "phase_imbalance"):
+                rows += [(row, f"{corner} sample {sample}", 0.1 * sample + index) for sample in (1, 2, 3)]
+            elif row == "stability":
+                rows += [(row, f"{corner} rs={rs}", 0.001 * index + rs * 1e-5) for rs in (50, 75, 100)]
+            else:
+                rows.append((row, corner, 10.0 + index))
+    return rows
+
+
+def test_min_typ_max(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", full_run()))
+    lines = {line[0]: line for line in results.table_rows(values)}
+    gain = lines["Differential voltage gain"]
+    assert gain[2:5] == ("10.00", "10.00", "13.00")
+    imbalance = lines["Gain imbalance"]
+    # typical is the median of the tt samples 0.1, 0.2, 0.3
+    assert imbalance[2:5] == ("0.10", "0.20", "3.30")
+    assert lines["Supply power"][2:5] == ("", "20.90", "")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(tmp_path, order):
+    rows = [("gain", corner, value) for corner, value in zip(CORNERS, (17.6, 16.5, 18.8, 18.4)[::order])]
+    values = results.read_values(write_values(tmp_path / "values.csv", rows))
+    figures = results.summary(values["gain"], "gain")
+    assert figures["min"] == 16.5
+    assert figures["max"] == 18.8
+    assert figures["min_where"] == ("slow_hot" if order == 1 else "slow_cold")
+
+
+def test_missing_row_fails(tmp_path):
+    rows = [row for row in full_run() if row[0] != "model_gain"]
+    values = results.read_values(write_values(tmp_path / "values.csv", rows))
+    with pytest.raises(results.ResultsError, match="model_gain"):
+        results.table_rows(values)
+
+
+def test_missing_corner_fails(tmp_path):
+    rows = [row for row in full_run() if not (row[0] == "nf" and row[1] == "fast_cold")]
+    values = results.read_values(write_values(tmp_path / "values.csv", rows))
+    with pytest.raises(results.ResultsError, match="nf"):
+        results.table_rows(values)
+
+
+@pytest.mark.parametrize("damage", ["text value", "unknown corner", "no file", "bad header"])
+def test_garbled_values_fail(tmp_path, damage):
+    path = write_values(tmp_path / "values.csv", full_run())
+    text = path.read_text()
+    if damage == "text value":
+        path.write_text(text.replace("gain,tt,10.0", "gain,tt,n/a", 1))
+    if damage == "unknown corner":
+        path.write_text(text.replace("gain,tt,10.0", "gain,nokit_corner,10.0", 1))
+    if damage == "no file":
+        path.unlink()
+    if damage == "bad header":
+        path.write_text(text.replace("row,where,value", "name,corner,figure", 1))
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)
+
+
+def test_readme_block():
+    block = "| a |"
+    text = f"intro\n{results.START}\nold\n{results.END}\nrest\n"
+    assert results.replace_block(text, block) == f"intro\n{results.START}\n| a |\n{results.END}\nrest\n"
+    with pytest.raises(results.ResultsError):
+        results.replace_block("no markers", block)
