@@ -23,6 +23,13 @@ $(PYTHON_STAMP): requirements.txt
 	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
 	@touch $@
 
+# Plotting packages, which the tests of doc/plots.py need too
+PLOT_STAMP := build/plot-packages.stamp
+$(PLOT_STAMP): doc/requirements.txt
+	@mkdir -p $(@D)
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	@touch $@
+
 # Benches at the typical corner, then one table of their rows
 run: $(PYTHON_STAMP) netlist layout
 	@rm -rf build/signoff/elbal.sim.*
@@ -33,7 +40,7 @@ run: $(PYTHON_STAMP) netlist layout
 	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
-test: $(PYTHON_STAMP) netlist layout
+test: $(PYTHON_STAMP) $(PLOT_STAMP) netlist layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -71,12 +78,6 @@ touchstone: $(PYTHON_STAMP) netlist layout
 	@ls -l $(TOUCHSTONE_CORNERS:%=build/touchstone/elbal_%.s3p)
 
 # Datasheet plots from the last sign-off run (make test first)
-PLOT_STAMP := build/plot-packages.stamp
-$(PLOT_STAMP): doc/requirements.txt
-	@mkdir -p $(@D)
-	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
-	@touch $@
-
 plots: $(PYTHON_STAMP) $(PLOT_STAMP)
 	python3 doc/plots.py
 
