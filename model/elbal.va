@@ -96,8 +96,10 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cgf = 5e-15 from [0:inf);
     parameter real gmf = 0.3e-3 from [0:inf);
     parameter real gmfs = 0.3e-3 from [0:inf);
+    parameter real gmf2 = 0;
+    parameter real gmf3 = 0;
 
-    // noise current densities, A^2/Hz; RCS and RF are in the noise of MCS and MF
+    // noise current densities, A^2/Hz; RCS and RF add their own thermal noise
     parameter real sncg = 0 from [0:inf);
     parameter real snsink = 0 from [0:inf);
     parameter real sna = 0 from [0:inf);
@@ -127,7 +129,7 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cwdbldx = 0 from [0:inf);
     parameter real cwdbldcasn = 0 from [0:inf);
 
-    real u, w, vg;
+    real u, w, vg, vgsf;
 
     analog begin
         // bias outputs, pulled by the gate charge of the devices they hold
@@ -173,6 +175,7 @@ module elbal(in, outp, outn, iref, vdd, vss);
         // MCS gate through CIN, biased by RCS
         I(in, gcs) <+ cc * ddt(V(in, gcs));
         I(gcs, vss) <+ (V(gcs, vss) - vgcs) / rcs + cgcs * ddt(V(gcs, vss));
+        I(gcs, vss) <+ white_noise(4 * `P_K * $temperature / rcs, "rcs");
 
         // MCS into x
         vg = V(gcs, vss) - vgcs;
@@ -201,9 +204,12 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(gf, vss) <+ (V(gf, vss) - vgf) / rf + cgf * ddt(V(gf, vss));
         I(outn, gfd) <+ cf * ddt(V(outn, gfd));
         I(gfd, vss) <+ (V(gfd, vss) - vgf) / rf + cgf * ddt(V(gfd, vss));
+        I(gf, vss) <+ white_noise(4 * `P_K * $temperature / rf, "rf");
+        I(gfd, vss) <+ white_noise(4 * `P_K * $temperature / rf, "rfd");
 
         // MF from the supply into in
-        I(vdd, in) <+ imf + gmf * (V(gf, vss) - vgf) - gmfs * u;
+        vgsf = V(gf, vss) - vgf - u;
+        I(vdd, in) <+ imf + gmf * (V(gf, vss) - vgf) - gmfs * u + gmf2 * vgsf * vgsf + gmf3 * vgsf * vgsf * vgsf;
         I(vdd, in) <+ white_noise(snf, "mf");
 
         // wiring charge on each signal node from its neighbours

@@ -12,6 +12,7 @@ import numpy as np
 
 from measure.errors import MeasureError
 from measure.noise import noise_factor
+from measure.sparam import reflection
 from measure.table import complex_column, real_column
 from model import fit
 from model.ngspice import environment, run
@@ -31,18 +32,23 @@ WRITE = """set wr_singlescale
 set wr_vecnames"""
 
 
+def _number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise MeasureError(f"environment: {name} not set or not a number") from None
+
+
 class Fit:
     """The leaf runs of one corner and the parameters they give."""
 
     def __init__(self):
         self.header, self.netlist, self.folder = environment()
         self.vdd = self._vdd()
+        self.kelvin = _number("SIGNOFF_TEMP") + 273.15
 
     def _vdd(self):
-        try:
-            return float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            raise MeasureError("environment: SIGNOFF_VDD not set or not a number") from None
+        return _number("SIGNOFF_VDD")
 
     def deck(self, name, body, tables):
         print(f"model: run {name}", flush=True)
@@ -268,7 +274,10 @@ wrdata dc_{name}.dat current
         held = f"vin in 0 dc {volts['in']}\nvx x 0 dc {volts['x']}\nvdbld dbld 0 dc {volts['dbld']}\nvcasn vb_casn 0 {bias['vb_casn']}"
         noise = self.noise("cs", cs_instance, held, ["x", "dbld"])
         params["snbld"] = noise["dbld"]
-        params["sncs"] = fit.split_noise(noise["x"], noise["dbld"], "MCS")
+        # The model adds RCS's own noise, so its share at x comes out of MCS's
+        shunt = 1 / params["rcs"] + 2j * math.pi * fit.FIT_HZ * params["cgcs"]
+        rcs_share = fit.resistor_noise(params["gmcs"], shunt, params["cc"], params["rcs"], self.kelvin)
+        params["sncs"] = fit.split_noise(noise["x"], noise["dbld"] + rcs_share, "MCS")
         leaf = "xcs in x dbld vg_cs vb_casn 0 elbal_cs"
         gate_held = f"{held}\nvgcs vg_cs 0 dc {bias['vg_cs']}"
         volts_swept, current = self.sweep("cs", leaf, gate_held, "vgcs", bias["vg_cs"], "vx")
@@ -298,7 +307,14 @@ wrdata dc_{name}.dat current
         low = {"y_outp_outp": low["outp", "outp"], "gate": low["xfb.gf", "outp"], "hertz": LOW_HZ}
         params |= fit.feedback_parameters(y, y["xfb.gf", "outp"], low)
         held = "\n".join(f"v{port} {port} 0 dc {volts[port]}" for port in ["in", "outp", "outn"])
-        params["snf"] = self.noise("fb", fb_instance, held, ["in"])["in"]
+        shunt = 1 / params["rf"] + 2j * math.pi * fit.FIT_HZ * params["cgf"]
+        rf_share = fit.resistor_noise(params["gmf"], shunt, params["cf"], params["rf"], self.kelvin)
+        params["snf"] = fit.split_noise(self.noise("fb", fb_instance, held, ["in"])["in"], rf_share, "MF")
+        volts_swept, current = self.sweep("fb", "xfb outp outn in vg_f vdd 0 elbal_fb",
+                                          f"vdd vdd 0 {{vdd}}\n{held}\nvgf vg_f 0 dc {bias['vg_f']}", "vgf", bias["vg_f"], "vin")
+        # The in source takes MF's current, so the sweep reads it with its sign reversed
+        _, second, third = fit.taylor(volts_swept, -current, bias["vg_f"])
+        params["gmf2"], params["gmf3"] = second, third
 
         self.params = params
         return params
@@ -328,6 +344,7 @@ wrdata dc_{name}.dat current
             "gmb": p["gmb"], "gmbg": p["gmbg"], "gob": p["gob"], "cgsb": p["cgsb"], "cgdb": p["cgdb"], "csgb": p["csgb"], "cdgb": p["cdgb"],
             "rln": p["rln"], "cn": p["cn"] + wiring["outn"],
             "cf": p["cf"], "rf": p["rf"], "cgf": p["cgf"] + (wiring["gf"] + wiring["gfd"]) / 2, "gmf": p["gmf"], "gmfs": p["gmfs"],
+            "gmf2": p["gmf2"], "gmf3": p["gmf3"],
             "sncg": p["sncg"], "snsink": p["snsink"], "sna": p["sna"], "snrlp": p["snrlp"],
             "sncs": p["sncs"], "snbld": p["snbld"], "snb": p["snb"], "snrln": p["snrln"], "snrbld": p["snrbld"], "snf": p["snf"],
             "snbcg": p["snbcg"], "snbcas": p["snbcas"], "snbcasn": p["snbcasn"],
@@ -413,17 +430,32 @@ noise v(outp,outn) vs lin 1 500meg 500meg
 setplot noise1
 let inoise = inoise_spectrum
 wrdata {name}_noise.dat inoise
+ac lin 3 48meg 860meg
+let iin = -i(vs)
+wrdata {name}_band.dat in outp outn iin
 .endc
 """
 
 
 def gain_and_noise(folder, name, dut, header, netlist, osdi=None):
-    """Differential gain from the pin in, and the noise figure, at 500 MHz on the bench's source and load."""
+    """Gain and noise figure at 500 MHz, and gain, S11 and balance at the band edges, on the bench's source and load."""
     tables = run(folder, name, BENCH.format(dut=dut, write=WRITE, name=name), header, netlist,
-                 [f"{name}.dat", f"{name}_noise.dat"], osdi)
-    gain_db = float(real_column(tables[f"{name}.dat"], "gain")[0])
+                 [f"{name}.dat", f"{name}_noise.dat", f"{name}_band.dat"], osdi)
     factor = noise_factor(real_column(tables[f"{name}_noise.dat"], "inoise"))[0]
-    return gain_db, 10 * math.log10(factor)
+    figures = {"gain_500": float(real_column(tables[f"{name}.dat"], "gain")[0]), "nf_500": 10 * math.log10(factor)}
+    band = tables[f"{name}_band.dat"]
+    frequency = real_column(band, "frequency")
+    if not np.allclose(frequency, [48e6, 454e6, 860e6]):
+        raise MeasureError(f"{name}: band frequencies {frequency} are not 48, 454 and 860 MHz")
+    vin, outp, outn = (complex_column(band, column) for column in ("in", "outp", "outn"))
+    s11 = np.abs(reflection(vin / complex_column(band, "iin")))
+    for index, mhz in ((0, 48), (2, 860)):
+        figures[f"gain_{mhz}"] = 20 * math.log10(abs(outp[index] - outn[index]) / abs(vin[index]))
+    for index, mhz in ((0, 48), (2, 860)):
+        figures[f"s11_{mhz}"] = 20 * math.log10(s11[index])
+    figures["imbalance_860"] = abs(20 * math.log10(abs(outp[2] / outn[2])))
+    figures["phase_860"] = abs(180 - abs(math.degrees(np.angle(outp[2] / outn[2]))))
+    return figures
 
 
 def compile_model(folder):
@@ -462,11 +494,14 @@ def main():
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     print("model: card " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
-    print(f"nf_model_db = {model[1]:.4f}")
-    print(f"nf_transistors_db = {transistors[1]:.4f}")
-    print(f"gain_model_db = {model[0]:.4f}")
-    print(f"gain_transistors_db = {transistors[0]:.4f}")
-    print(f"gain_err_db = {abs(model[0] - transistors[0]):.4f}")
+    units = {"gain": "db", "nf": "db", "s11": "db", "imbalance": "db", "phase": "deg"}
+    for name in ("gain_48", "gain_860", "s11_48", "s11_860", "imbalance_860", "phase_860", "nf_500"):
+        unit = units[name.split("_")[0]]
+        print(f"{name}_model_{unit} = {model[name]:.4f}")
+        print(f"{name}_transistors_{unit} = {transistors[name]:.4f}")
+    print(f"gain_model_db = {model['gain_500']:.4f}")
+    print(f"gain_transistors_db = {transistors['gain_500']:.4f}")
+    print(f"gain_err_db = {abs(model['gain_500'] - transistors['gain_500']):.4f}")
     return 0
 
 

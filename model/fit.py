@@ -165,6 +165,19 @@ def feedback_parameters(y, gate, low, hertz=FIT_HZ):
     }
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def resistor_noise(transconductance, shunt, series, resistance, kelvin, hertz=FIT_HZ):
+    """Noise current at a device's drain from the resistor that biases its gate.
+
+    The gate is fed through the capacitor series from a held node, and shunt is the rest of
+    the gate's admittance, the resistor included.
+    """
+    gate = 1 / (shunt + 1j * _omega(hertz) * series)
+    return float(abs(transconductance * gate) ** 2 * 4 * BOLTZMANN * kelvin / resistance)
+
+
 def split_noise(total, part, name):
     """Density of one source from a port that sees it with another, uncorrelated one."""
     value = total - part

@@ -148,6 +148,14 @@ def test_gate_through_capacitor():
 
 
 # noise and operating point helpers
+def test_resistor_noise():
+    # a gate held by 5 kohm alone passes all of the resistor's noise current through 1/5 kohm
+    density = fit.resistor_noise(33e-3, 1 / 5e3, 0.0, 5e3, 300.0)
+    assert density == pytest.approx((33e-3 * 5e3) ** 2 * 4 * BOLTZMANN * 300.0 / 5e3, rel=1e-9)
+    # a large series capacitor to a held node shorts the gate at 500 MHz
+    assert fit.resistor_noise(33e-3, 1 / 5e3, 100e-12, 5e3, 300.0) < density * 1e-4
+
+
 def test_split_noise():
     assert fit.split_noise(3e-22, 1e-22, "sink") == pytest.approx(2e-22)
     with pytest.raises(MeasureError, match="negative"):
@@ -221,12 +229,15 @@ def fit_synthetic(tmp_path, monkeypatch, leaves):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(leaves))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "synthetic")
     return extract.fit_and_compare()
 
 
 def test_synthetic_leaves(tmp_path, monkeypatch):
-    values, (model, model_nf), (synthetic, synthetic_nf) = fit_synthetic(tmp_path, monkeypatch, CASES / "synthetic_leaves.spice")
+    values, model_figures, synthetic_figures = fit_synthetic(tmp_path, monkeypatch, CASES / "synthetic_leaves.spice")
+    model, model_nf = model_figures["gain_500"], model_figures["nf_500"]
+    synthetic, synthetic_nf = synthetic_figures["gain_500"], synthetic_figures["nf_500"]
     print(f"model {model:.4f} dB, synthetic core {synthetic:.4f} dB; noise figure {model_nf:.3f} and {synthetic_nf:.3f} dB")
     expected = {
         "gcg": 17e-3, "gmcgg": 15e-3, "gocg": 0.4e-3, "gsink": 0.125e-3, "gcg2": 40e-3, "gcg3": 5e-3,
@@ -236,7 +247,7 @@ def test_synthetic_leaves(tmp_path, monkeypatch):
         "cgdbld": 25e-15, "cdgbld": 25e-15,
         "gma": 9.8e-3, "gmag": 8.5e-3, "goa": 0.33e-3, "rlp": 440, "cp": 120e-15,
         "gmb": 9e-3, "gmbg": 7.5e-3, "gob": 0.1e-3, "rln": 450, "cn": 110e-15,
-        "cf": 0.6e-12, "cgf": 10e-15, "rf": 50e3, "gmf": 0.32e-3, "gmfs": 0.37e-3,
+        "cf": 0.6e-12, "cgf": 10e-15, "rf": 50e3, "gmf": 0.32e-3, "gmfs": 0.37e-3, "gmf2": 2e-3, "gmf3": 1e-3,
         "gbcg": 0.2e-3, "gbcas": 0.25e-3, "gbcasn": 1e-3, "cbcg": 5.3e-12, "cbcas": 1.62e-12, "cbcasn": 2.135e-12,
         "vin": 0.87, "vx": 0.83, "icg": 1.9e-3, "ics": 3.8e-3, "ibld": 1.9e-3, "imf": 0.07e-3,
         "ibias": 0.5e-3, "viref": 2.4, "riref": 24e3,
@@ -248,7 +259,9 @@ def test_synthetic_leaves(tmp_path, monkeypatch):
     assert values["snrbld"] == pytest.approx(4 * BOLTZMANN * 300.15 / 430, rel=1e-3)
     assert values["sncg"] == pytest.approx(0, abs=1e-30)
     assert abs(model - synthetic) < 0.005
-    assert abs(model_nf - synthetic_nf) < 0.02
+    assert abs(model_nf - synthetic_nf) < 0.005
+    for name in ("gain_48", "gain_860", "s11_48", "s11_860", "imbalance_860", "phase_860"):
+        assert model_figures[name] == pytest.approx(synthetic_figures[name], abs=0.02), name
 
 
 def test_missing_leaf_fails(tmp_path, monkeypatch):

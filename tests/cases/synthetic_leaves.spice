@@ -1,7 +1,8 @@
 * Synthetic Elbal leaves with known model parameters
 * Each device is a polynomial current about its operating point, so the fit must return
 * the coefficients below. Numbers follow the typical corner's fit. Powers are written as
-* products because the ^ of a B source loses the sign of a negative base.
+* products because the ^ of a B source loses the sign of a negative base. The bias
+* outputs vg_cs, vg_f and vb_sink are stiff, as the model takes them to be.
 
 .subckt elbal_bias iref vg_cg vg_cs vg_f vb_sink vb_cas vb_casn vdd vss
 riref iref vss 24k
@@ -10,11 +11,11 @@ vcg ncg vss 1.9
 rcg ncg vg_cg 5k
 ccg vg_cg vss 5p
 vcs ncs vss 0.83
-rcs ncs vg_cs 10k
+rcs ncs vg_cs 1
 vf nf vss 1.99
-rf nf vg_f 10k
+rf nf vg_f 1
 vsink nsink vss 1.33
-rsink nsink vb_sink 10k
+rsink nsink vb_sink 1
 vcas ncas vss 3.15
 rcas ncas vb_cas 4k
 ccas vb_cas vss 1.4p
@@ -53,6 +54,7 @@ cf outp gf 0.6p
 rf gf vg_f 50k
 cgf gf vss 10f
 bmf vdd in i = 0.07m + 0.32m*(v(gf) - 1.99) - 0.37m*(v(in) - 0.87)
++ + 2m*(v(gf) - v(in) - 1.12)*(v(gf) - v(in) - 1.12) + 1m*(v(gf) - v(in) - 1.12)*(v(gf) - v(in) - 1.12)*(v(gf) - v(in) - 1.12)
 cfd outn gfd 0.6p
 rfd gfd vg_f 50k
 cgfd gfd vss 10f
