@@ -256,6 +256,42 @@ The core is drawn by ``layout/elbal.tcl`` and measures 347 x 438 um (0.152 mm2).
 - ``outp`` carries 37.4 fF of wiring and ``outn`` 37.0 fF, which agree within 0.9%.
 - ``in`` carries 159 fF, most of it inside MSINK and MCG (47 fF to the sink's source, 44 fF to ``vss``, 31 fF to ``dcg``).
 
+The layout costs each row a little. The schematic figures below come from ``make run SIM_ARGS=--schematic``, the same benches on the xschem netlists with no wiring, and the extracted ones from the sign-off run (``make test``), both at the worst of the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+   * - Transient gain at 500 MHz
+     - 17.65 dB (slow_hot)
+     - 17.58 dB (slow_hot)
+   * - Differential gain, 48 to 860 MHz
+     - 16.85 dB (slow_hot)
+     - 16.58 dB (slow_hot)
+   * - Noise figure, 48 to 860 MHz
+     - 4.93 dB (slow_hot)
+     - 4.82 dB (slow_hot)
+   * - S11, 48 to 860 MHz
+     - -9.70 dB (fast_cold)
+     - -8.93 dB (fast_cold)
+   * - Gain imbalance, 30 samples
+     - 0.68 dB (fast_cold)
+     - 0.72 dB (fast_cold)
+   * - Phase error, 30 samples
+     - 2.95 deg (slow_hot)
+     - 3.17 deg (slow_hot)
+   * - Input 1 dB compression
+     - -4.0 dBm (slow_cold)
+     - -3.9 dBm (slow_cold)
+   * - Supply power (tt)
+     - 20.95 mW
+     - 20.96 mW
+   * - Ring ratio
+     - 0.0035 (fast_cold)
+     - 0.0037 (fast_cold)
+
 The 159 fF at ``in`` is what the layout costs S11: -9.70 dB on the schematic and -8.93 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.82 against 4.93 dB at slow_hot). The extracted netlist holds each finger as a device of its own (MCS as 64 devices of 9 um), and the kit's model gives each instance its own gate and substrate network. This is the likely cause, but it was not separated further.
 
 Behavioural model

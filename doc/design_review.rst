@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A schematic-only fault leaves an extracted cell unchanged, a 100 um detour on ``outp`` moves the phase too little to be caught, and a fault in the model's code is no circuit fault.
      - The faults check fails.
      - MBLD ratio patched in schematic and layout together, a 1 mm ``outp`` detour, and a bias swap caught by model_gain.
-     - The planted faults ``mbld_ratio`` (gain_imbalance) and ``outp_route`` (phase_imbalance) in ``signoff/elbal.toml``, run by ``make test`` on the extracted layout. ``bias_swap`` needs the model and stands in ``signoff/pending``.
+     - The planted faults ``mbld_ratio`` (gain_imbalance), ``outp_route`` (phase_imbalance) and ``bias_swap`` (model_gain) in ``signoff/elbal.toml``, each a patch of the schematic and the layout script together, run by ``make test`` on the extracted layout. ``bias_swap`` takes the transistors' gain at 500 MHz to 0.66 dB at tt while the model keeps 18.35 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
    * - 10
      - An AC-coupled loop with a loop gain above 1 latches in about 0.3 ns and then relaxes, and detrending the late window hid it.
      - The stability row cannot fail for this loop's failure.
@@ -107,3 +107,48 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - MCG's headroom at 3.0 V rests on MP4's drop.
      - Kept. A level that follows ``vdd`` keeps MA's Vds steady, and MCG's headroom is shown where it is least.
      - ``dcop`` margins at every corner and crossing (``make notes``, ``make crossings``): MCG keeps 0.16 V at slow_hot and 0.58 and 0.63 V at sf and fs. They are shown without mismatch.
+   * - M1
+     - The model row compares only the sum of the two paths' gains from each circuit's own ``v(in)``. A model with MF's transconductance doubled, or with the CG path 10% high and the CS path 10% low, keeps gain_err_db near 0 while its S11 or its imbalance (1.7 dB) is wrong.
+     - Misleads a user of the model.
+     - The row is kept as defined. The ``model`` bench also prints, for the model and the transistors, the gain at 48 and 860 MHz, S11 at 48 and 860 MHz, and the gain and phase balance at 860 MHz.
+     - The ``model`` bench at every corner of the sign-off run. At tt (extracted) the model gives S11 -9.91 dB against -9.20 dB at 860 MHz, imbalance 0.43 against 0.38 dB and phase error 2.24 against 1.76 deg (design notes). ``tests/test_model_fit.py`` (``test_synthetic_leaves``) checks every one of these figures on synthetic leaves.
+   * - M2
+     - The noise list had no RCS or RF, and RCS's noise reaches the MCS gate through 225 ohm at 48 MHz, about 0.15 of F. The model read 0.21 dB above the transistors at 500 MHz with no reason given.
+     - Misleads a user of the model.
+     - RCS and RF make their own thermal noise in the model, and their share at 500 MHz is taken out of the noise that the leaf benches give for MCS and MF. Every device's noise sits between its own drain and source. The remaining 0.24 dB at tt was not separated and is stated in the datasheet.
+     - ``test_synthetic_leaves``: the model's noise figure matches the synthetic top level within 0.005 dB. The ``model`` bench prints both noise figures at 500 MHz (sign-off run).
+   * - M3
+     - With tones 1 MHz apart, the second-order products fall at 1 MHz and at twice the tone frequency, outside the band and outside the frequencies where the model was fitted.
+     - Misleads a user of the records.
+     - RECORDS_M3
+     - RECORDS_M3_RUN
+   * - M4
+     - IIP3 is checked against the transistors only at 500 MHz tt, and MF was linear in the model although its distortion reaches ``in`` uncancelled.
+     - Misleads a user of the records.
+     - MF has second- and third-order terms from a sweep of its leaf. RECORDS_M4
+     - RECORDS_M4_RUN
+   * - M5
+     - The model's ``vdd`` and ``iref`` pins do not move its bias. A 10% change of the reference current moves the gain by about 0.4 dB in the transistors and not at all in the model.
+     - Misleads a user of the model.
+     - No change to the model. The datasheet says that a card holds the bias of its corner at 100 uA, and that a card is fitted for each corner.
+     - Reading the datasheet.
+   * - M6
+     - The cubic terms are fitted over +-50 mV at ``in``. Beyond about 200 mV a cubic turns back where the device cuts off.
+     - Misleads a user of the model.
+     - The datasheet gives the fitted range (about -18 dBm available) and sends compression and blocking to the transistors.
+     - Reading the datasheet. ``p1db`` gives the transistors' compression at every corner (sign-off run).
+   * - M7
+     - The bias nets are fitted as a conductance and a capacitance at 500 MHz, with no terms between them, so the model can be wrong at 48 MHz if the decoupling is lossy.
+     - Minor unless the decoupling is lossy.
+     - No change. The decoupling is MIM capacitors, and the bench prints the gain error at the band edges.
+     - The ``model`` bench: the gain at 48 and 860 MHz agrees within 0.07 and 0.16 dB at tt (extracted, design notes).
+   * - M8
+     - The model takes the extraction's wiring on top of the junction areas of the schematic leaves, so part of the layout's capacitance is counted twice.
+     - Minor (about 0.1 dB at 500 MHz).
+     - No change. Recorded in the design notes.
+     - The ``model`` bench against the schematic (0.02 dB at tt) and the extracted core (0.10 to 0.13 dB).
+   * - M9
+     - If MF's leaf solved the level of ``in``, the passes between leaves would diverge with a loop gain of about -2.
+     - The model bench could stop at a corner.
+     - The CG leaf solves ``in`` with MF's current injected, which converges, and ``x`` is a crossing of two swept currents. The fit fails, and says so, if the passes do not settle within 0.5 mV in 12.
+     - The ``model`` bench at every corner of the sign-off run.
