@@ -10,7 +10,7 @@ CROSSING_BENCHES := dcop sparam noise balance tran
 SIM_ARGS := --corner tt
 PYTHON_STAMP := build/python-packages.stamp
 
-.PHONY: all run test notes crossings touchstone plots clean
+.PHONY: all run test notes crossings touchstone records plots clean
 all: netlist layout model
 
 include mk/netlist.mk
@@ -76,6 +76,10 @@ touchstone: $(PYTHON_STAMP) netlist layout
 	  signoff sim signoff/elbal.toml touchstone --corner $$corner || exit 1; \
 	done
 	@ls -l $(TOUCHSTONE_CORNERS:%=build/touchstone/elbal_%.s3p)
+
+# Two-tone IIP3 and IIP2 of the model at every corner and of the extracted core, outside CI
+records: $(PYTHON_STAMP) netlist layout model
+	python3 -m model.records
 
 # Datasheet plots from the last sign-off run (make test first)
 plots: $(PYTHON_STAMP) $(PLOT_STAMP)

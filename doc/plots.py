@@ -49,8 +49,9 @@ P1DB_CYCLES = 20
 P1DB_LIMIT = -22.0
 P1DB_TOLERANCE = 0.01
 
-RECORD_COLUMNS = ["corner", "source", "frequency_mhz", "tone_dbm", "iip3_dbm",
+RECORD_COLUMNS = ["corner", "source", "frequency_mhz", "spacing_mhz", "tone_dbm", "iip3_dbm",
                   "iip2_sum_dbm", "iip2_diff_dbm", "status"]
+CLOSE_MHZ = 1
 RECORD_FIGURES = ("tone_dbm", "iip3_dbm", "iip2_sum_dbm", "iip2_diff_dbm")
 SOURCES = ("model", "extracted")
 
@@ -218,10 +219,15 @@ def read_linearity(path):
         if frequency is None or frequency <= 0:
             raise TableError(f"{path}: line {number}: frequency_mhz must be a positive number")
         row["frequency_mhz"] = frequency
-        key = (row["corner"], row["source"], frequency)
+        spacing = number_or_none(row["spacing_mhz"], path, number, "spacing_mhz")
+        if spacing is None or not 0 < spacing < 2 * frequency:
+            raise TableError(f"{path}: line {number}: spacing_mhz must be a positive number"
+                             " below twice the frequency")
+        row["spacing_mhz"] = spacing
+        key = (row["corner"], row["source"], frequency, spacing)
         if key in seen:
             raise TableError(f"{path}: line {number}: {row['source']} {row['corner']}"
-                             f" at {frequency:g} MHz repeated")
+                             f" at {frequency:g} MHz, {spacing:g} MHz apart, repeated")
         seen.add(key)
 
         # read the figures, which a failed row may leave empty
@@ -356,6 +362,15 @@ def plot_p1db(curves, netlist, out):
     plt.close(figure)
 
 
+def product_frequency(row, column):
+    """Where a figure is drawn: the centre, or for widely spaced tones the second-order product."""
+    if row["spacing_mhz"] == CLOSE_MHZ or column == "iip3_dbm":
+        return row["frequency_mhz"]
+    if column == "iip2_sum_dbm":
+        return 2 * row["frequency_mhz"]
+    return row["spacing_mhz"]
+
+
 def plot_linearity(records, out):
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     panels = ((axes[0], (("iip3_dbm", "-", "o"),)),
@@ -363,19 +378,30 @@ def plot_linearity(records, out):
     good = [row for row in records if row["status"] == "ok"]
     failed = [row for row in records if row["status"] != "ok"]
 
-    # draw the model's rows as lines and the transistors' rows as stars
+    # draw the model's close tones as lines and the transistors' rows as stars
+    close = [row for row in good if row["spacing_mhz"] == CLOSE_MHZ]
+    wide = [row for row in good if row["spacing_mhz"] != CLOSE_MHZ]
     for axis, columns in panels:
         for column, linestyle, marker in columns:
             for corner in CORNERS:
-                rows = sorted((row for row in good
+                rows = sorted((row for row in close
                                if row["corner"] == corner and row["source"] == "model"),
                               key=lambda row: row["frequency_mhz"])
                 axis.semilogx([row["frequency_mhz"] for row in rows],
                               [row[column] for row in rows], linestyle=linestyle,
                               marker=marker, markersize=3.5, **STYLE[corner])
+
+            # widely spaced tones, drawn at the frequency of their product
+            for row in wide:
+                at = product_frequency(row, column)
+                if row["source"] == "model":
+                    axis.plot(at, row[column], marker="D", markersize=5, linestyle="",
+                              markerfacecolor="none", markeredgecolor=STYLE[row["corner"]]["color"])
             for row in good:
                 if row["source"] == "extracted":
-                    axis.plot(row["frequency_mhz"], row[column], marker="*", markersize=13,
+                    at = product_frequency(row, column)
+                    axis.plot(at, row[column], marker="*" if row in close else "D",
+                              markersize=13 if row in close else 7,
                               markerfacecolor="gold", markeredgecolor="black", linestyle="",
                               zorder=5)
 
@@ -402,6 +428,10 @@ def plot_linearity(records, out):
                        label=", ".join(["extracted core", *extracted])))
     keys.append(Line2D([], [], color="gray", linestyle="-", marker="o", label="IIP2 f1 + f2"))
     keys.append(Line2D([], [], color="gray", linestyle="--", marker="^", label="IIP2 f2 - f1"))
+    for pair in sorted({(row["frequency_mhz"], row["spacing_mhz"]) for row in wide}):
+        low, high = pair[0] - pair[1] / 2, pair[0] + pair[1] / 2
+        keys.append(Line2D([], [], marker="D", markerfacecolor="none", markeredgecolor="gray",
+                           linestyle="", label=f"tones {low:g} + {high:g} MHz, at the product"))
     figure.legend(handles=keys, fontsize=7, ncol=4, loc="upper center",
                   bbox_to_anchor=(0.5, 0.955), frameon=False)
     tones = sorted({row["tone_dbm"] for row in good})
@@ -462,7 +492,8 @@ def main(argv=None):
         for row in records:
             if row["status"] != "ok":
                 print(f"plots: linearity {row['source']} {row['corner']}"
-                      f" {row['frequency_mhz']:g} MHz failed: {row['status']}")
+                      f" {row['frequency_mhz']:g} MHz, {row['spacing_mhz']:g} MHz apart,"
+                      f" failed: {row['status']}")
         print(f"plots: wrote doc/elbal_linearity.png ({len(records)} rows, {failed} failed)")
     except MeasureError as error:
         print(f"plots: FAILED: {error}", file=sys.stderr)

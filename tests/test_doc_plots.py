@@ -13,7 +13,7 @@ from measure.p1db import available_dbm
 from synth import write_wrdata
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
-HEADER = "corner,source,frequency_mhz,tone_dbm,iip3_dbm,iip2_sum_dbm,iip2_diff_dbm,status"
+HEADER = "corner,source,frequency_mhz,spacing_mhz,tone_dbm,iip3_dbm,iip2_sum_dbm,iip2_diff_dbm,status"
 AMPLITUDES = np.array([0.01, 0.03, 0.1, 0.3, 1.0])
 
 
@@ -44,11 +44,11 @@ def write_records(folder, rows):
 
 
 GOOD_ROWS = [
-    "tt,model,48,-30,7.0,32.0,35.0,ok",
-    "tt,model,860,-30,5.1,28.2,33.7,ok",
-    "slow_cold,model,860,-30,,,,no convergence",
-    'fast_cold,model,48,-30,6.1,,,"tone not settled, 2 us"',
-    "tt,extracted,500,-30,5.9,29.5,34.0,ok",
+    "tt,model,48,1,-30,7.0,32.0,35.0,ok",
+    "tt,model,860,1,-30,5.1,28.2,33.7,ok",
+    "slow_cold,model,860,1,-30,,,,no convergence",
+    'fast_cold,model,48,1,-30,6.1,,,"tone not settled, 2 us"',
+    "tt,extracted,500,1,-30,5.9,29.5,34.0,ok",
 ]
 
 
@@ -121,7 +121,7 @@ def test_records_keep_failures(tmp_path):
     ("no header", "no header"),
     ("wrong header", "header must be"),
     ("no rows", "no rows"),
-    ("short row", "7 fields"),
+    ("short row", "8 fields"),
     ("text figure", "iip3_dbm 'high'"),
     ("unknown corner", "unknown corner"),
     ("unknown source", "source 'schematic'"),
@@ -129,25 +129,28 @@ def test_records_keep_failures(tmp_path):
     ("empty figure in ok row", "status ok but iip2_diff_dbm is empty"),
     ("empty status", "status is empty"),
     ("repeated row", "repeated"),
+    ("no spacing", "spacing_mhz"),
 ])
 def test_bad_records_fail(tmp_path, damage, message):
     rows = list(GOOD_ROWS)
     if damage == "short row":
-        rows.append("tt,model,200,-30,6.0,30.1,34.4")
+        rows.append("tt,model,200,1,-30,6.0,30.1,34.4")
     if damage == "text figure":
-        rows.append("tt,model,200,-30,high,30.1,34.4,ok")
+        rows.append("tt,model,200,1,-30,high,30.1,34.4,ok")
     if damage == "unknown corner":
-        rows.append("ss,model,200,-30,6.0,30.1,34.4,ok")
+        rows.append("ss,model,200,1,-30,6.0,30.1,34.4,ok")
     if damage == "unknown source":
-        rows.append("tt,schematic,200,-30,6.0,30.1,34.4,ok")
+        rows.append("tt,schematic,200,1,-30,6.0,30.1,34.4,ok")
     if damage == "no frequency":
-        rows.append("tt,model,,-30,6.0,30.1,34.4,ok")
+        rows.append("tt,model,,1,-30,6.0,30.1,34.4,ok")
     if damage == "empty figure in ok row":
-        rows.append("tt,model,200,-30,6.0,30.1,,ok")
+        rows.append("tt,model,200,1,-30,6.0,30.1,,ok")
     if damage == "empty status":
-        rows.append("tt,model,200,-30,6.0,30.1,34.4,")
+        rows.append("tt,model,200,1,-30,6.0,30.1,34.4,")
     if damage == "repeated row":
-        rows.append("tt,model,48.0,-30,7.0,32.0,35.0,ok")
+        rows.append("tt,model,48.0,1,-30,7.0,32.0,35.0,ok")
+    if damage == "no spacing":
+        rows.append("tt,model,200,,-30,6.0,30.1,34.4,ok")
     if damage == "no rows":
         rows = []
     path = write_records(tmp_path, rows)
@@ -231,3 +234,12 @@ def test_curves_agree_with_run(tmp_path, shift, passes):
     else:
         with pytest.raises(MeasureError, match="P1dB at slow_cold"):
             plots.compression_curves(tmp_path, values, tmp_path / "values.csv")
+
+
+def test_wide_pair_drawn_at_products():
+    row = {"frequency_mhz": 400.0, "spacing_mhz": 200.0}
+    assert plots.product_frequency(row, "iip2_sum_dbm") == 800.0
+    assert plots.product_frequency(row, "iip2_diff_dbm") == 200.0
+    assert plots.product_frequency(row, "iip3_dbm") == 400.0
+    close = {"frequency_mhz": 860.0, "spacing_mhz": 1.0}
+    assert plots.product_frequency(close, "iip2_sum_dbm") == 860.0
