@@ -31,16 +31,20 @@ def environment():
 
 
 def run(folder, name, body, header, netlist, tables=(), osdi=None):
-    """Write and run deck NAME, fail on any simulator error, and read the tables it writes."""
+    """Write and run deck NAME on the header and netlist, and read the tables it writes."""
     lines = [f"* Elbal model fit, {name}", f'.include "{header}"']
     if netlist is not None:
         lines.append(f'.include "{netlist}"')
-    lines += [body.strip(), ".end", ""]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
+    text = "\n".join([*lines, body.strip(), ".end", ""])
     if osdi is not None:
-        text = deck.read_text().replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
-        deck.write_text(text)
+        text = text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
+    return run_text(folder, name, text, tables)
+
+
+def run_text(folder, name, text, tables=()):
+    """Run a whole deck, fail on any simulator error, and read the tables it writes."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     for table in tables:
         (folder / table).unlink(missing_ok=True)
     log = folder / f"{name}.log"

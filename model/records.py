@@ -12,7 +12,7 @@ from pathlib import Path
 from measure import twotone
 from measure.errors import MeasureError
 from measure.table import read_table, real_column
-from model.ngspice import ERRORS
+from model.ngspice import run_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/elbal.toml"
@@ -113,19 +113,7 @@ def model_deck(corner, mhz, vdd, temp, card, osdi, table, options, spacing_mhz=S
 
 def simulate(folder, name, deck):
     """Run one deck in folder; fail on any simulator error."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasureError("ngspice not found") from None
-    output = done.stdout + done.stderr
-    log = folder / f"{name}.log"
-    log.write_text(output)
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode}; see {log}")
-    if found := ERRORS.search(output):
-        raise MeasureError(f"{name}: ngspice printed {found.group(0).strip()!r}; see {log}")
+    run_text(folder, name, deck)
 
 
 def signoff_sim(bench, corner, log):
@@ -147,7 +135,15 @@ def check_command(corner, mhz, spacing_mhz):
     """signoff sim of the transistor bench in a run folder of its own, on one core."""
     out = WORK / check_name(corner, mhz, spacing_mhz)
     return ["signoff", "sim", CONFIG, "twotone", "--corner", corner, "-j", "1", "--out", str(out.relative_to(ROOT)),
-            "--at", f"fc={mhz}e6", "--at", f"spacing={spacing_mhz}e6"], out / "spec" / "twotone" / corner
+            "--at", f"fc={mhz}e6", "--at", f"spacing={spacing_mhz}e6"], out / "spec" / "twotone"
+
+
+def run_folder(runs, corner):
+    """The one run folder of the bench, which signoff names after the corner and the --at values."""
+    found = [path for path in runs.glob(f"{corner}_*") if path.is_dir()]
+    if len(found) != 1:
+        raise MeasureError(f"{runs}: {len(found)} run folders for {corner}, not 1")
+    return found[0]
 
 
 def fit(corner):
@@ -238,6 +234,7 @@ def start_checks():
 def transistor_row(corner, mhz, spacing, process, folder, log):
     status = process.wait()
     try:
+        folder = run_folder(folder, corner)
         source = twotone.read_source(folder / "twotone_source.dat")
         result = measure_table(folder / "twotone.dat", source["amplitude"], source["f1"], source["f2"], "twotone")
     except MeasureError as error:

@@ -80,4 +80,14 @@ def test_check_command_has_own_folder():
         assert command[command.index("--out") + 1] not in folders
         folders.add(command[command.index("--out") + 1])
         assert f"fc={mhz}e6" in command and f"spacing={spacing}e6" in command
-        assert folder.parts[-2:] == ("twotone", corner)
+        assert folder.parts[-2:] == ("spec", "twotone")
+
+
+def test_run_folder(tmp_path):
+    (tmp_path / "tt_fc_500000000.0_spacing_1000000.0").mkdir()
+    assert records.run_folder(tmp_path, "tt").name.startswith("tt_fc_")
+    with pytest.raises(records.MeasureError, match="0 run folders"):
+        records.run_folder(tmp_path, "fast_cold")
+    (tmp_path / "tt_fc_860").mkdir()
+    with pytest.raises(records.MeasureError, match="2 run folders"):
+        records.run_folder(tmp_path, "tt")
