@@ -14,9 +14,10 @@ Features
 - Input 1 dB compression point -3.9 dBm or more at 500 MHz
 - 21 mW from 3.3 V, including the 100 uA reference
 - Stable for any source from 50 to 100 ohm
+- IIP3 above 5 dBm across the band from the model, which the transistors exceed
 - Verilog-A model fitted per corner, for system simulation
 
-The figures of this list come from the sign-off run on the extracted core, in the table below.
+The figures of this list come from the sign-off run on the extracted core, in the table below, and the IIP3 from the records of the model.
 
 Block diagram
 -------------
@@ -106,7 +107,33 @@ The model gain error is the difference between the gain of the Verilog-A model, 
 Linearity
 ---------
 
-Two-tone intermodulation was recorded with the model at every corner, with two tones 1 MHz apart at each frequency, by ``make records``. The table is ``doc/records.csv``.
+Two-tone intermodulation is recorded with the model at every corner by ``make records``, with two tones 1 MHz apart at seven frequencies across the band and one pair at 300 and 500 MHz, each tone at -25 dBm available from the 75 ohm source. The products are taken on the differential output. With tones 1 MHz apart, the sum product falls at twice the tone frequency and the difference product at 1 MHz, and with the pair at 300 and 500 MHz both fall in the band (800 and 200 MHz). The whole table is ``doc/records.csv``.
+
+.. list-table:: Model at 500 MHz, tones 1 MHz apart
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - IIP2, sum (dBm)
+     - IIP2, difference (dBm)
+   * - tt
+     - 6.5
+     - 9.5
+     - 5.9
+   * - slow_hot
+     - 7.0
+     - 10.8
+     - 6.1
+   * - slow_cold
+     - 5.7
+     - 8.2
+     - 4.3
+   * - fast_cold
+     - 5.8
+     - 7.7
+     - 5.2
+
+Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model. They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2. The figures of the model are therefore conservative. IIP2 is modest because the two outputs come from different devices, so their second-order currents do not cancel in the differential output.
 
 Typical curves
 --------------
@@ -144,7 +171,7 @@ Application notes
 -----------------
 
 AC coupling
-  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.98 V over the corners, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor and the input resistance charge in about 110 ns, and the amplifier settles within 3 us of the supply reaching its level.
+  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.98 V over the corners, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor charges through the source and the input resistance in about 150 ns, and with the supply ramped from 0 V in 100 ns, the power-up bench of the sign-off run finds ``in`` and the three load currents settled over the 200 ns before 3 us at every corner.
 
 Mixer load and gain
   The differential gain is set by the transconductance of the two paths into the load resistors in parallel with half the differential load, and the output pole by the capacitance at each output. The figures of this datasheet assume 0.25 pF per side and 2 kohm differential. The model fitted at tt gives these gains for other loads, on the same source:

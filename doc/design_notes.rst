@@ -329,6 +329,32 @@ The fit on the schematic leaves agrees with the extracted core within 0.13 dB at
 
 These are ``signoff sim signoff/elbal.toml model --corner C`` runs on the extracted core. Against the schematic top level (``--schematic``) the error is 0.02 dB at tt, so most of the 0.1 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, so the layout's capacitance is counted twice in part. This was not separated further. The model's noise figure at 500 MHz reads 0.2 dB above the transistors' (3.99 against 3.78 dB at tt, 4.49 against 4.29 dB at slow_hot, same runs), as the noise densities are white and uncorrelated and the induced gate noise of MCG is not modelled.
 
+The ``model`` bench also prints both circuits' figures away from 500 MHz. At tt (extracted) the model gives 19.02 and 17.46 dB of gain at 48 and 860 MHz against 19.09 and 17.62 dB, S11 -9.91 dB at 860 MHz against -9.20 dB, and at 860 MHz an imbalance of 0.43 dB against 0.38 dB and a phase error of 2.24 against 1.76 deg (``signoff sim signoff/elbal.toml model --corner tt``). The model's input is a little too well matched at the top of the band, so S11 should be taken from the transistors.
+
+``make records`` runs the two-tone records of the model and three two-tone runs of the extracted core, and compares them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - IIP3 model / extracted (dBm)
+     - IIP2 sum model / extracted (dBm)
+     - IIP2 difference model / extracted (dBm)
+   * - 500 MHz, 1 MHz apart, tt
+     - 6.46 / 7.66
+     - 9.51 / 10.26
+     - 5.85 / 6.67
+   * - 860 MHz, 1 MHz apart, fast_cold
+     - 5.49 / 7.20
+     - 10.89 / 11.77
+     - 4.96 / 5.86
+   * - 300 and 500 MHz, tt
+     - 6.74 / 9.63
+     - 8.44 / 9.25
+     - 6.94 / 7.79
+
+The model is low in every case, by 1.2 to 2.9 dB in IIP3 and 0.8 to 0.9 dB in IIP2. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. IIP2 on the differential output is low (4 to 14 dBm) because ``outp`` and ``outn`` come from different devices, so their second-order currents do not cancel. The gap in IIP3 was not separated further.
+
 With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.66 dB at tt while the model, fitted from the unchanged leaves, keeps 18.35 dB, and gain_err_db is 17.7 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
 
 Failures met on the way

@@ -120,13 +120,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - M3
      - With tones 1 MHz apart, the second-order products fall at 1 MHz and at twice the tone frequency, outside the band and outside the frequencies where the model was fitted.
      - Misleads a user of the records.
-     - RECORDS_M3
-     - RECORDS_M3_RUN
+     - The records add tones at 300 and 500 MHz, whose second-order products fall at 200 and 800 MHz, at every corner on the model and at tt on the extracted core. The header of ``doc/records.csv`` says where each product falls.
+     - ``make records``: with the tones at 300 and 500 MHz at tt, the model gives IIP2 8.44 dBm (800 MHz) and 6.94 dBm (200 MHz) against 9.25 and 7.79 dBm on the extracted core.
    * - M4
      - IIP3 is checked against the transistors only at 500 MHz tt, and MF was linear in the model although its distortion reaches ``in`` uncancelled.
      - Misleads a user of the records.
-     - MF has second- and third-order terms from a sweep of its leaf. RECORDS_M4
-     - RECORDS_M4_RUN
+     - MF has second- and third-order terms from a sweep of its leaf. ``make records`` runs the extracted core at 500 MHz at tt, at 860 MHz at fast_cold and with the tones at 300 and 500 MHz at tt, and prints each figure against the model's with a bound of 3 dB.
+     - ``make records``: the model's IIP3 is 1.20 dB low at 500 MHz (tt), 1.71 dB low at 860 MHz (fast_cold) and 2.89 dB low with the wide tones (tt), and its IIP2 0.75 to 0.90 dB low. The model errs on the safe side at every check. The cause of the IIP3 gap was not separated (design notes).
    * - M5
      - The model's ``vdd`` and ``iref`` pins do not move its bias. A 10% change of the reference current moves the gain by about 0.4 dB in the transistors and not at all in the model.
      - Misleads a user of the model.
