@@ -102,7 +102,7 @@ The table holds every row of the specification at the four corners: tt (3.3 V, 2
 
 .. include:: results.rst
 
-The model gain error is the difference between the gain of the Verilog-A model, fitted at that corner, and that of the extracted transistors at 500 MHz.
+The model gain error is the difference at 500 MHz between the gain of the Verilog-A model, fitted at that corner from the schematic leaves and the wiring of the extracted core, and that of the extracted transistors.
 
 Linearity
 ---------
