@@ -229,4 +229,4 @@ In your netlist, load the compiled model before the circuit is read and instance
    ...
    .endc
 
-Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors, the model's gain at 500 MHz is within 0.13 dB at every corner, and its noise figure at 500 MHz reads about 0.25 dB high.
+Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors, the model's gain is within 0.13 dB at 500 MHz and within 0.17 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.25 dB high. Its S11 at 860 MHz is 0.5 to 0.8 dB better than the transistors' and its phase error differs by up to 1.3 degrees, so take the input match and the phase balance from the characteristics above. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.

@@ -299,7 +299,7 @@ Behavioural model
 
 ``model/elbal.va`` is fitted by the ``model`` bench (``model/extract.py``) from the five leaves, each simulated on its own at the corner's models, temperature and supply. The bias leaf gives the gate voltages at 100 uA. The operating point of the signal leaves follows from passes between them: the CG leaf finds the level of ``in`` with MF's current injected, the FB leaf gives MF's current, and the CS and cascode leaves give the voltage at ``x`` as the crossing of two swept currents. MB and MBLD share ``x`` with a loop gain near -1, so a plain pass between those two leaves diverged (below). The passes stop when no node moves by 0.5 mV, after 5 to 7 passes.
 
-Each leaf is then held at its operating point and driven at one port at a time, and its admittances at 500 MHz give the transconductances, output conductances and capacitances, with RCS and RF taken at 1 MHz. The noise current into each held port at 500 MHz gives the noise densities, and DC sweeps of 200 mV fitted over +-50 mV give the second- and third-order terms of MCG and MCS. The wiring of the drawn core is read from the capacitors of the extracted netlist. A coupling between two model nodes stays a coupling, and the rest goes to ground. The model never reads a simulated result of the top level.
+Each leaf is then held at its operating point and driven at one port at a time, and its admittances at 500 MHz give the transconductances, output conductances and capacitances, with RCS and RF taken at 1 MHz. The noise current into each held port at 500 MHz gives the noise densities, and DC sweeps of 200 mV fitted over +-50 mV give the second- and third-order terms of MCG, MCS and MF. The wiring of the drawn core is read from the capacitors of the extracted netlist. A coupling between two model nodes stays a coupling, and the rest goes to ground. The model never reads a simulated result of the top level.
 
 The fit on the schematic leaves agrees with the extracted core within 0.13 dB at 500 MHz at the four corners, and the model is low at every one:
 
@@ -327,9 +327,45 @@ The fit on the schematic leaves agrees with the extracted core within 0.13 dB at
      - 19.17
      - 0.13
 
-These are ``signoff sim signoff/elbal.toml model --corner C`` runs on the extracted core. Against the schematic top level (``--schematic``) the error is 0.02 dB at tt, so most of the 0.1 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, so the layout's capacitance is counted twice in part. This was not separated further. The model's noise figure at 500 MHz reads 0.2 dB above the transistors' (3.99 against 3.78 dB at tt, 4.49 against 4.29 dB at slow_hot, same runs), as the noise densities are white and uncorrelated and the induced gate noise of MCG is not modelled.
+These figures are those of the ``model`` bench in the sign-off run (``make test``), on the extracted core. Against the schematic top level (``signoff sim signoff/elbal.toml model --corner tt --schematic``) the error is 0.02 dB at tt, so most of the 0.1 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, which may count part of the layout's capacitance twice. This was not separated further.
 
-The ``model`` bench also prints both circuits' figures away from 500 MHz. At tt (extracted) the model gives 19.02 and 17.46 dB of gain at 48 and 860 MHz against 19.09 and 17.62 dB, S11 -9.91 dB at 860 MHz against -9.20 dB, and at 860 MHz an imbalance of 0.43 dB against 0.38 dB and a phase error of 2.24 against 1.76 deg (``signoff sim signoff/elbal.toml model --corner tt``). The model's input is a little too well matched at the top of the band, so S11 should be taken from the transistors.
+The bench also prints both circuits' figures away from 500 MHz and their noise figures (same run, model against extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 48 / 860 MHz (dB)
+     - S11 at 860 MHz (dB)
+     - Imbalance at 860 MHz (dB)
+     - Phase error at 860 MHz (deg)
+     - NF at 500 MHz (dB)
+   * - tt
+     - 19.02 / 17.46 against 19.09 / 17.62
+     - -9.91 against -9.20
+     - 0.43 against 0.38
+     - 2.24 against 1.76
+     - 4.02 against 3.78
+   * - slow_hot
+     - 18.25 / 16.44 against 18.31 / 16.58
+     - -9.51 against -8.98
+     - 0.18 against 0.24
+     - 1.45 against 2.79
+     - 4.52 against 4.29
+   * - slow_cold
+     - 20.34 / 18.67 against 20.41 / 18.83
+     - -9.76 against -9.01
+     - 0.09 against 0.13
+     - 2.09 against 1.30
+     - 3.22 against 2.98
+   * - fast_cold
+     - 19.57 / 18.23 against 19.64 / 18.40
+     - -9.71 against -8.93
+     - 0.48 against 0.43
+     - 1.92 against 1.90
+     - 3.43 against 3.18
+
+The model's gain stays within 0.17 dB of the transistors' at the band edges. Its input is too well matched at 860 MHz by 0.5 to 0.8 dB, and its phase error is off by up to 1.3 deg, so S11 and the phase balance should be taken from the transistors. Its noise figure reads 0.22 to 0.25 dB high at every corner. The noise densities are white and taken one device at a time with the other ports held, and the cause of the difference was not separated.
 
 ``make records`` runs the two-tone records of the model and three two-tone runs of the extracted core, and compares them:
 
