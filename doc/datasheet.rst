@@ -1,7 +1,7 @@
 Elbal wideband balun LNA
 ========================
 
-Elbal is a low-noise amplifier for the terrestrial and cable tuner of a digital television receiver. It takes the single-ended 75 ohm antenna signal from 48 to 860 MHz and gives a balanced differential output that drives the switch pair of a voltage-mode passive mixer. The channel noise of its input device is cancelled at the output, so the input can be matched with a resistive device and no inductor. It is built in IHP SG13G2 with sg13_hv MOS, runs from 3.0 to 3.6 V over -40 to 85 C, and needs no trim.
+Elbal is a low-noise amplifier for the terrestrial and cable tuner of a digital television receiver. It takes the single-ended 75 ohm antenna signal from 48 to 860 MHz and gives a balanced differential output that drives the switch pair of a voltage-mode passive mixer. The channel noise of its input device is cancelled at the output, so a common-gate device can match the input without an inductor. It is built in IHP SG13G2 with sg13_hv MOS, runs from 3.0 to 3.6 V over -40 to 85 C, and needs no trim.
 
 Features
 --------
@@ -14,7 +14,7 @@ Features
 - Input 1 dB compression point -3.9 dBm or more at 500 MHz
 - 21 mW from 3.3 V, including the 100 uA reference
 - Stable for any source from 50 to 100 ohm
-- IIP3 above 5 dBm across the band from the model, which the transistors exceed
+- IIP3 above 5 dBm across the band in the model, which reads low against the transistors at each check
 - Verilog-A model fitted per corner, for system simulation
 
 The figures of this list come from the sign-off run on the extracted core, in the table below, and the IIP3 from the records of the model.
@@ -98,7 +98,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification at the four corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with wcs passives at the slow corners and bcs at fast_cold. Each figure comes from ``signoff run signoff/elbal.toml`` (the run of ``make test``) on the netlist that Magic extracts from the drawn core, with the source and load of the operating conditions. Min and Max are the least and greatest values over the corners, and over the 30 mismatch samples of each corner for the balance rows. Typ is the value at tt, or the median of the tt samples. ``doc/results.py`` writes this table and the README's from the same run.
+The table holds every binding row of the specification at the four corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C), with wcs passives at the slow corners and bcs at fast_cold. Each figure comes from ``signoff run signoff/elbal.toml`` (the run of ``make test``) on the netlist that Magic extracts from the drawn core, with the source and load of the operating conditions. Min and Max are the least and greatest values over the corners, and over the 30 mismatch samples of each corner for the balance rows. Typ is the value at tt, or the median of the tt samples. ``doc/results.py`` writes this table and the README's from the same run.
 
 .. include:: results.rst
 
@@ -133,7 +133,7 @@ Two-tone intermodulation is recorded with the model at every corner by ``make re
      - 7.7
      - 5.2
 
-Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model. They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2. The figures of the model are therefore conservative. IIP2 is modest because the two outputs come from different devices, so their second-order currents do not cancel in the differential output.
+Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model. They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2, and its figures are conservative at these checks. IIP2 is modest, mostly because the two outputs come from different devices, so their second-order currents do not cancel in the differential output.
 
 Typical curves
 --------------
