@@ -177,6 +177,20 @@ proc gate_tap {cell x y side} {
     rect m3 [expr {$x + $x1 - 0.1}] [expr {$y + $gate - 0.2}] [expr {$x + $x2 + 0.1}] [expr {$y + $gate + 0.2}]
 }
 
+# Strap one placed nmos: the upper terminal above its centre, the lower below, the top gate bar tapped
+proc strap_device {cell x y upper lower reach} {
+    strap $cell $x $y $upper 0.5 $reach
+    strap $cell $x $y $lower -$reach -0.5
+    gate_tap $cell $x $y 1
+}
+
+# Run a gate bus on Metal3 from the axis side to a Metal4 trunk that rises from the channel
+proc gate_trunk {gate dx} {
+    rect m3 [ax $dx] [expr {$gate - 0.2}] [ax -31] [expr {$gate + 0.2}]
+    rect via3 [ax $dx] [expr {$gate - 0.2}] [ax [expr {$dx + 1}]] [expr {$gate + 0.2}]
+    rect m4 [ax $dx] [expr {$::channel_top - 1.2}] [ax [expr {$dx + 1}]] [expr {$gate + 0.2}]
+}
+
 proc gate_y {cell} {
     return [lindex [terminal $cell G] 1]
 }
@@ -1036,14 +1050,9 @@ proc cg_group {} {
     # Wire MCG: drains to dcg, sources to in, gates to vg_cg
     set reach [expr {0.45 * [dict get $::mcg_size w] - 0.3}]
     foreach dx {-35 -45 -55} {
-        strap elbal_mcg [ax $dx] $mcg_y drain 0.5 $reach
-        strap elbal_mcg [ax $dx] $mcg_y source -$reach -0.5
-        gate_tap elbal_mcg [ax $dx] $mcg_y 1
+        strap_device elbal_mcg [ax $dx] $mcg_y drain source $reach
     }
-    set gate [expr {$mcg_y + [gate_y elbal_mcg]}]
-    rect m3 [ax -105.5] [expr {$gate - 0.2}] [ax -31] [expr {$gate + 0.2}]
-    rect via3 [ax -105.5] [expr {$gate - 0.2}] [ax -104.5] [expr {$gate + 0.2}]
-    rect m4 [ax -105.5] [expr {$::channel_top - 1.2}] [ax -104.5] [expr {$gate + 0.2}]
+    gate_trunk [expr {$mcg_y + [gate_y elbal_mcg]}] -105.5
     rect m3 [ax -82.8] [expr {$mcg_y + 0.4}] [ax -24.25] [expr {$mcg_y + $reach + 0.1}]
     rect via3 [ax -25.5] [expr {$mcg_y + 0.5}] [ax -24.5] [expr {$mcg_y + $reach}]
     rect via3 [ax -82.5] [expr {$mcg_y + 1.0}] [ax -81.5] [expr {$mcg_y + 2.0}]
@@ -1055,14 +1064,9 @@ proc cg_group {} {
     # The four inner strips carry in and the five outer ones nsink, which keeps the junction on in small.
     set reach [expr {0.45 * [dict get $::msink_size w] - 0.3}]
     foreach dx $columns {
-        strap elbal_msink [ax $dx] $msink_y source 0.5 $reach
-        strap elbal_msink [ax $dx] $msink_y drain -$reach -0.5
-        gate_tap elbal_msink [ax $dx] $msink_y 1
+        strap_device elbal_msink [ax $dx] $msink_y source drain $reach
     }
-    set gate [expr {$msink_y + [gate_y elbal_msink]}]
-    rect m3 [ax -135.5] [expr {$gate - 0.2}] [ax -31] [expr {$gate + 0.2}]
-    rect via3 [ax -135.5] [expr {$gate - 0.2}] [ax -134.5] [expr {$gate + 0.2}]
-    rect m4 [ax -135.5] [expr {$::channel_top - 1.2}] [ax -134.5] [expr {$gate + 0.2}]
+    gate_trunk [expr {$msink_y + [gate_y elbal_msink]}] -135.5
     rect m3 [ax -75.7] [expr {$msink_y + 0.4}] [ax -32] [expr {$msink_y + $reach + 0.1}]
     rect m3 [ax -68] [expr {$msink_y - $reach - 0.1}] [ax -32] [expr {$msink_y - 0.4}]
     stack [ax -75] [expr {$msink_y + $reach / 2.0 + 0.45}] 3 6
@@ -1110,9 +1114,7 @@ proc cs_group {} {
         # Put x on the inner strips and vss on the outer ones, beside the guard ring
         foreach dx $columns {
             place elbal_mcs xmcs$index [ax $dx] $y
-            strap elbal_mcs [ax $dx] $y source 0.5 $reach
-            strap elbal_mcs [ax $dx] $y drain -$reach -0.5
-            gate_tap elbal_mcs [ax $dx] $y 1
+            strap_device elbal_mcs [ax $dx] $y source drain $reach
             incr index
         }
 
