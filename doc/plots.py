@@ -28,6 +28,7 @@ from measure.p1db import (  # noqa: E402
 )
 from measure.sparam import reflection  # noqa: E402
 from measure.table import read_table  # noqa: E402
+from measure.values import read_values, value_of  # noqa: E402
 
 RUN = ROOT / "build/signoff/elbal/spec"
 RECORDS = ROOT / "doc/records.csv"
@@ -36,7 +37,6 @@ STYLE = {"tt": dict(color="black", linewidth=2.0), "slow_hot": dict(color="tab:r
          "slow_cold": dict(color="tab:blue"), "fast_cold": dict(color="tab:green")}
 BAND = (48, 860)
 
-VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"configured": "extracted core", "layout": "extracted core", "schematic": "schematic"}
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
 BALANCE = {"gain_imbalance": ("Gain imbalance (dB)", "dB", 1.0),
@@ -54,37 +54,6 @@ RECORD_COLUMNS = ["corner", "source", "frequency_mhz", "spacing_mhz", "tone_dbm"
 CLOSE_MHZ = 1
 RECORD_FIGURES = ("tone_dbm", "iip3_dbm", "iip2_sum_dbm", "iip2_diff_dbm")
 SOURCES = ("model", "extracted")
-
-
-def read_values(path):
-    """Rows of the run's values.csv as dicts of text."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise TableError(f"{path}: file not found") from None
-    rows = list(csv.reader(lines))
-    if not rows or rows[0] != VALUE_COLUMNS:
-        raise TableError(f"{path}: line 1: header must be {','.join(VALUE_COLUMNS)}")
-    found = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(VALUE_COLUMNS):
-            raise TableError(f"{path}: line {number}: {len(fields)} fields,"
-                             f" header names {len(VALUE_COLUMNS)}")
-        found.append(dict(zip(VALUE_COLUMNS, fields), line=number, path=path))
-    return found
-
-
-def value_of(row):
-    """Finite number in the value field of a values.csv row."""
-    try:
-        value = float(row["value"])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise TableError(f"{row['path']}: line {row['line']}: value {row['value']!r}"
-                         " is not a finite number")
-    return value
 
 
 def netlist_name(rows, path):

@@ -1,12 +1,16 @@
 """Results tables of the README and the datasheet."""
 
-import csv
 import re
 import statistics
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import values  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+
 RUN = ROOT / "build/signoff/elbal/spec/values.csv"
 README = ROOT / "README.md"
 TABLE = ROOT / "doc/results.rst"
@@ -32,31 +36,19 @@ UNITS = {"gain": "dB", "function": "dB", "nf": "dB", "s11": "dB", "gain_imbalanc
          "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB"}
 
 
-class ResultsError(Exception):
+class ResultsError(MeasureError):
     """The run's values cannot make the tables."""
 
 
 def read_values(path):
     """{row: [(corner, where, value)]} of a values.csv that signoff wrote."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError:
-        raise ResultsError(f"{path}: cannot read; run make test first") from None
     rows = {}
-    reader = csv.DictReader(text.splitlines())
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise ResultsError(f"{path}: header must hold row, where and value")
-    for number, line in enumerate(reader, start=2):
-        where = line["where"] or ""
-        corner = where.split()[0] if where else ""
+    for line in values.read_values(path):
+        corner = line["where"].split()[0] if line["where"] else ""
         if corner not in CORNERS:
-            raise ResultsError(f"{path}: line {number}: corner {where!r} is not one of {', '.join(CORNERS)}")
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise ResultsError(f"{path}: line {number}: value {line['value']!r} of {line['row']} is not a number") from None
-        rows.setdefault(line["row"], []).append((corner, where, value))
+            raise ResultsError(f"{line['path']}: line {line['line']}: corner {line['where']!r}"
+                               f" is not one of {', '.join(CORNERS)}")
+        rows.setdefault(line["row"], []).append((corner, line["where"], values.value_of(line)))
     return rows
 
 
@@ -127,7 +119,7 @@ def main(argv=None):
         print(f"results: wrote {TABLE.relative_to(ROOT)}")
         README.write_text(replace_block(README.read_text(), markdown(lines)))
         print(f"results: wrote the table of {README.relative_to(ROOT)}")
-    except ResultsError as error:
+    except MeasureError as error:
         print(f"results: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -44,11 +44,8 @@ class Fit:
 
     def __init__(self):
         self.header, self.netlist, self.folder = environment()
-        self.vdd = self._vdd()
+        self.vdd = _number("SIGNOFF_VDD")
         self.kelvin = _number("SIGNOFF_TEMP") + 273.15
-
-    def _vdd(self):
-        return _number("SIGNOFF_VDD")
 
     def deck(self, name, body, tables):
         print(f"model: run {name}", flush=True)

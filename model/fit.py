@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.noise import BOLTZMANN
 
 FIT_HZ = 500e6
 WINDOW_V = 0.05
@@ -163,9 +164,6 @@ def feedback_parameters(y, gate, low, hertz=FIT_HZ):
         "gmfs": _check("gmfs", y["in", "in"].real, 0, 0.1, "S"),
         "cin_fb": _check("cin_fb", y["in", "in"].imag / w, 0, 1e-10, "F"),
     }
-
-
-BOLTZMANN = 1.380649e-23
 
 
 def resistor_noise(transconductance, shunt, series, resistance, kelvin, hertz=FIT_HZ):

@@ -1,13 +1,9 @@
 """Results table tests."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-
-import results  # noqa: E402
+from doc import results
+from measure.errors import MeasureError
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
@@ -82,7 +78,7 @@ def test_garbled_values_fail(tmp_path, damage):
         path.unlink()
     if damage == "bad header":
         path.write_text(text.replace("row,where,value", "name,corner,figure", 1))
-    with pytest.raises(results.ResultsError):
+    with pytest.raises(MeasureError):
         results.read_values(path)
 
 

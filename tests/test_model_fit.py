@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from measure.errors import MeasureError
+from measure.table import read_table
 from model import extract, fit
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -286,7 +287,6 @@ def test_garbled_output_fails(tmp_path, monkeypatch):
         if name == "op_cg_0":
             path = folder / "op_cg.dat"
             path.write_text(path.read_text().replace("e-", "x-", 1))
-            from measure.table import read_table
             return {"op_cg.dat": read_table(path)}
         return tables
 
