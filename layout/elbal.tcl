@@ -380,6 +380,24 @@ proc bias_fill_heads {cell x y} {
     }
 }
 
+# Place a bias nmos with its gate bars grown; return its source and drain x and its top gate y
+proc bias_mos {cell inst x y} {
+    bias_put $cell $inst $x $y
+    bias_fill_gates $cell $x $y
+    return [list [expr {$x + $::bias_tx($cell,S)}] [expr {$x + $::bias_tx($cell,D)}] \
+        [expr {$y + $::bias_ty($cell,G)}]]
+}
+
+# Place a resistor with its top head on a via and its bottom head on the ring; return the top head
+proc bias_ring_resistor {cell inst x y} {
+    bias_put $cell $inst $x $y
+    bias_fill_heads $cell $x $y
+    set r1 [expr {$y + $::bias_ty($cell,R1)}]
+    bias_head_via $x $r1 0.3
+    bias_head_to_ring $x [expr {$y + $::bias_ty($cell,R2)}] -1
+    return $r1
+}
+
 # Bias block
 
 proc bias_block {ox oy} {
@@ -561,18 +579,17 @@ proc bias_mirror {} {
 
 proc bias_caps {} {
     # Bottom row: plates from y 6, bottom plates onto the Metal4 vss bus (y 1.5..4)
-    set ::bias_pad(vb_sink) [bias_cap bias_c40 xcsf 40 22.6 26.6 38.2]
-    bias_cap_bottom_down 40 22.6 26.6 22.6
-    set ::bias_pad(vg_cg) [bias_cap bias_c60 xccg 60 77.1 36.6 68.2]
-    bias_cap_bottom_down 60 77.1 36.6 77.1
-    set ::bias_pad(vg_f) [bias_cap bias_c20 xcfb 20 121.6 16.6 113.3]
-    bias_cap_bottom_down 20 121.6 16.6 121.6
-    set ::bias_pad(vg_cs) [bias_cap bias_c20 xccs 20 146.1 16.6 137.8]
-    bias_cap_bottom_down 20 146.1 16.6 146.1
-    set ::bias_pad(vb_casn) [bias_cap bias_c30 xccasn 30 175.6 21.6 162.3]
-    bias_cap_bottom_down 30 175.6 21.6 175.6
-    set ::bias_pad(vb_cas) [bias_cap bias_c30 xccas 30 210.1 21.6 196.8]
-    bias_cap_bottom_down 30 210.1 21.6 210.1
+    foreach {net instance size x y top_x} {
+        vb_sink xcsf 40 22.6 26.6 38.2
+        vg_cg xccg 60 77.1 36.6 68.2
+        vg_f xcfb 20 121.6 16.6 113.3
+        vg_cs xccs 20 146.1 16.6 137.8
+        vb_casn xccasn 30 175.6 21.6 162.3
+        vb_cas xccas 30 210.1 21.6 196.8
+    } {
+        set ::bias_pad($net) [bias_cap bias_c$size $instance $size $x $y $top_x]
+        bias_cap_bottom_down $size $x $y $x
+    }
     # CP (np to vdd) under the mirror: top plate to the np column, bottom plate to vdd
     set ::bias_pad(np) [bias_cap bias_c20 xcp 20 245.0 130.0 238.0]
     set pr [expr {245.0 + 10.6}]
@@ -680,10 +697,7 @@ proc bias_sink_group {} {
     set xu1 [expr {47.02 + $pitch}]
     set xm [expr {$xu1 - $::bias_tx(bias_mn1,S)}]
     set ym 91.6
-    bias_put bias_mn1 xmn1 $xm $ym
-    bias_fill_gates bias_mn1 $xm $ym
-    set xs [expr {$xm + $::bias_tx(bias_mn1,S)}]
-    set xd [expr {$xm + $::bias_tx(bias_mn1,D)}]
+    lassign [bias_mos bias_mn1 xmn1 $xm $ym] xs xd
     bias_strip_via $xs [expr {$ym - 4.5}] [expr {$ym - 3.5}]
     bias_v m3 $xs [expr {$ym - 3.5}] [expr {$r1 - 0.04}] 0.2
     set gb [expr {$ym - $::bias_ty(bias_mn1,G)}]
@@ -695,8 +709,7 @@ proc bias_sink_group {} {
     # MN1C: source on MN1's drain, gate (bottom bar) to iref, drain up to np
     set xc [expr {$xd - $::bias_tx(bias_mn1c,S)}]
     set yc 100.0
-    bias_put bias_mn1c xmn1c $xc $yc
-    bias_fill_gates bias_mn1c $xc $yc
+    bias_mos bias_mn1c xmn1c $xc $yc
     bias_strip_via $xd [expr {$yc - 0.5}] $yc
     bias_v m3 $xd [expr {$ym + 3.0}] [expr {$yc - 0.5}] 0.2
     set gb [expr {$yc - $::bias_ty(bias_mn1c,G)}]
@@ -720,22 +733,13 @@ proc bias_sink_group {} {
 proc bias_cg_group {} {
     set xr 92.0
     set yr 93.0
-    bias_put bias_rinr xrinr $xr $yr
-    bias_fill_heads bias_rinr $xr $yr
-    set r1 [expr {$yr + $::bias_ty(bias_rinr,R1)}]
-    set r2 [expr {$yr + $::bias_ty(bias_rinr,R2)}]
-    bias_head_via $xr $r1 0.3
-    bias_head_to_ring $xr $r2 -1
+    set r1 [bias_ring_resistor bias_rinr xrinr $xr $yr]
     bias_r m1 91.5 72.5 92.5 [expr {$yr - 14.5}]
     set yi [expr {$r1 - 0.04}]
     # MCGR
     set x 88.0
     set y 113.0
-    bias_put bias_mcgr xmcgr $x $y
-    bias_fill_gates bias_mcgr $x $y
-    set xs [expr {$x + $::bias_tx(bias_mcgr,S)}]
-    set xd [expr {$x + $::bias_tx(bias_mcgr,D)}]
-    set g [expr {$y + $::bias_ty(bias_mcgr,G)}]
+    lassign [bias_mos bias_mcgr xmcgr $x $y] xs xd g
     bias_strip_via $xs [expr {$y - 2.1}] [expr {$y - 1.4}]
     bias_v m3 $xs [expr {$y - 1.4}] [expr {$yi - 0.2}] 0.2
     bias_strip_via $xd [expr {$y + 1.0}] [expr {$y + 2.0}]
@@ -746,13 +750,9 @@ proc bias_cg_group {} {
     # MFR
     set x 95.0
     set y 112.0
-    bias_put bias_mfr xmfr $x $y
-    bias_fill_gates bias_mfr $x $y
+    lassign [bias_mos bias_mfr xmfr $x $y] xs xd g
     bias_r m2 [expr {$x - 0.75}] [expr {$y - 0.22}] [expr {$x - 0.315}] [expr {$y + 0.22}]
     bias_r m2 [expr {$x + 0.315}] [expr {$y - 0.22}] [expr {$x + 0.75}] [expr {$y + 0.22}]
-    set xs [expr {$x + $::bias_tx(bias_mfr,S)}]
-    set xd [expr {$x + $::bias_tx(bias_mfr,D)}]
-    set g [expr {$y + $::bias_ty(bias_mfr,G)}]
     bias_strip_via $xs [expr {$y - 0.1}] [expr {$y + 0.1}]
     bias_v m3 $xs [expr {$y + 0.1}] [expr {$yi - 0.2}] 0.2
     bias_strip_via $xd [expr {$y - 0.1}] [expr {$y + 0.1}]
@@ -783,8 +783,7 @@ proc bias_cs_group {} {
     # so that the extracted netlist keeps one mismatch draw per device.
     for {set i 1} {$i <= 4} {incr i} {
         set xi [expr {$x + ($i - 2.5) * $pitch}]
-        bias_put bias_mcsr xmcsr_$i $xi $y
-        bias_fill_gates bias_mcsr $xi $y
+        bias_mos bias_mcsr xmcsr_$i $xi $y
         bias_r m1 [expr {$xi - 0.5}] 72.5 [expr {$xi + 0.5}] [expr {$y - 5.09}]
 
         # Tie drain and gate (top bar) to vg_cs
@@ -832,19 +831,10 @@ proc bias_cs_group {} {
 proc bias_cas_group {} {
     set xr 212.0
     set yr 110.45
-    bias_put bias_rcas xrcas $xr $yr
-    bias_fill_heads bias_rcas $xr $yr
-    set r1 [expr {$yr + $::bias_ty(bias_rcas,R1)}]
-    set r2 [expr {$yr + $::bias_ty(bias_rcas,R2)}]
-    bias_head_via $xr $r1 0.3
-    bias_head_to_ring $xr $r2 -1
+    set r1 [bias_ring_resistor bias_rcas xrcas $xr $yr]
     set x 212.0
     set y 170.5
-    bias_put bias_mar xmar $x $y
-    bias_fill_gates bias_mar $x $y
-    set xs [expr {$x + $::bias_tx(bias_mar,S)}]
-    set xd [expr {$x + $::bias_tx(bias_mar,D)}]
-    set g [expr {$y + $::bias_ty(bias_mar,G)}]
+    lassign [bias_mos bias_mar xmar $x $y] xs xd g
     bias_strip_via $xs [expr {$y - 0.5}] [expr {$y + 0.2}]
     bias_v m3 $xs [expr {$y - 0.5}] [expr {$r1 - 0.04}] 0.2
     bias_h m3 [expr {$r1 - 0.04}] $xr [expr {$xs + 0.1}] 0.4
