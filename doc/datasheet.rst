@@ -66,6 +66,8 @@ Pins
      - ground
      - Ground and substrate.
 
+The DC levels of the pins come from the ``dcop`` bench at the four corners (``make notes``) and at the crossings of the ranges (``make crossings``), on the schematic.
+
 Operating conditions
 --------------------
 
@@ -163,7 +165,7 @@ Layout
 
 .. figure:: elbal_layout.png
 
-   The drawn core, 347.2 x 438.0 um (152,100 um2).
+   The drawn core, 347.2 x 438.0 um (152,100 um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
 
 The core has its ports labelled on metal at the top cell: ``in``, ``outp``, ``outn``, ``iref``, ``vdd`` and ``vss``. One ptap ring on ``vss`` surrounds it. The bias decoupling capacitors are inside the core, so no external decoupling is needed beyond that of the supply.
 
@@ -171,7 +173,7 @@ Application notes
 -----------------
 
 AC coupling
-  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.98 V over the corners, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor charges through the source and the input resistance in about 150 ns, and with the supply ramped from 0 V in 100 ns, the power-up bench of the sign-off run finds ``in`` and the three load currents settled over the 200 ns before 3 us at every corner.
+  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.98 V over the corners, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor charges through the source and the input resistance (1 nF and about 150 ohm) in about 150 ns, and with the supply ramped from 0 V in 100 ns, the power-up bench of the sign-off run finds ``in`` and the three load currents settled over the 200 ns before 3 us at every corner.
 
 Mixer load and gain
   The differential gain is set by the transconductance of the two paths into the load resistors in parallel with half the differential load, and the output pole by the capacitance at each output. The figures of this datasheet assume 0.25 pF per side and 2 kohm differential. The model fitted at tt gives these gains for other loads, on the same source:
@@ -229,4 +231,4 @@ In your netlist, load the compiled model before the circuit is read and instance
    ...
    .endc
 
-Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors, the model's gain is within 0.13 dB at 500 MHz and within 0.17 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.25 dB high. Its S11 at 860 MHz is 0.5 to 0.8 dB better than the transistors' and its phase error differs by up to 1.3 degrees, so take the input match and the phase balance from the characteristics above. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.
+Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors (``model`` bench of the sign-off run), the model's gain is within 0.13 dB at 500 MHz and within 0.17 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.25 dB high. Its S11 at 860 MHz is 0.5 to 0.8 dB better than the transistors' and its phase error differs by up to 1.3 degrees, so take the input match and the phase balance from the characteristics above. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.

@@ -451,3 +451,21 @@ A compiler limit
 
 Powers in the synthetic test leaves
   The test leaves of ``tests/cases/synthetic_leaves.spice`` first wrote the cubic terms with ``^``, which in a B source loses the sign of a negative base, and the fitted third-order term came back with the wrong sign. The powers are written as products.
+
+Tolerance of the fit's DC sweeps
+  The first sweeps for the second- and third-order terms ran at the corner's ``reltol=1e-4``. Each point then carried an error of about 0.16 uA in a CG current of 1.9 mA, which the fit over +-50 mV turned into a 0.4% error in the second-order term of the synthetic test leaves and a wrong third-order term. The sweep decks now set ``reltol=1e-7`` for the sweep alone, and the test leaves come back within 0.2%.
+
+Supply current of the bias
+  The first fit fed the bias leaf's 100 uA from the same source that measured its supply current, so the model drew the reference twice. The reference now comes from a source of its own.
+
+Noise of RCS counted twice
+  With RCS as a noise source in the model and its noise also inside the current noise that the CS leaf gives at ``x``, the synthetic test read the model's noise figure 0.03 dB high. The share of RCS (and of RF at MF) at 500 MHz is now computed from the fitted gate network and taken out of the leaf's figure, and the synthetic test agrees within 0.005 dB.
+
+Two points of an AC sweep
+  ``ac lin 2 1meg 500meg`` in ngspice 45 returned one point, at 1 MHz. The fit's sweeps use ``ac lin 3 1meg 999meg``, whose middle point is 500 MHz.
+
+Run folders of the two-tone checks
+  ``signoff sim`` with ``--at`` names its run folder after the corner and the parameters (``tt_fc_500000000.0_spacing_1000000.0``), so the first ``make records`` found no data for its three transistor checks and recorded them as failed. The records now take the one run folder that starts with the corner's name, and fail if there is not exactly one.
+
+Context of the mbld_ratio patch
+  ``tests/faults/mbld_ratio.patch`` was made before ``mfd_size`` was added beside ``mf_size`` in the layout script, and it applied only with fuzz. Its context was refreshed, and every patch in ``tests/faults/`` now applies exactly.

@@ -25,7 +25,7 @@ The bias block derives every gate voltage from the 100 uA reference through repl
 |---|---|---|
 | `in` | input | antenna input, 75 ohm, AC-coupled on the board, DC level 0.76 to 0.98 V over the corners and crossings (`make notes`, `make crossings`, schematic) |
 | `outp`, `outn` | output | differential output into the mixer's switch pair (0.25 pF per side, 2 kohm differential) |
-| `iref` | input | 100 uA reference current into the bias block; the pin sits at 2.2 to 2.6 V, so the source needs 0.4 V below `vdd` at 3.0 V |
+| `iref` | input | 100 uA reference current into the bias block; the pin sits at 2.2 to 2.6 V over the corners and crossings (`make notes`, `make crossings`, schematic), so the source needs 0.4 V below `vdd` at 3.0 V |
 | `vdd` | supply | 3.0 to 3.6 V |
 | `vss` | supply | ground and substrate |
 
@@ -64,7 +64,7 @@ The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at th
 
 ## Model
 
-`model/elbal.va` is a Verilog-A model of the whole LNA for system simulation. It has the pins of the core, and it carries the input admittance, the gain and poles of both paths, the bounce of the bias nets that capacitors alone decouple, the noise of each device as a current, and the second- and third-order terms of MCG, MCS and MF. The `model` bench (`model/extract.py`) fits it at each corner from the five leaves, each simulated on its own through the sign-off's models and netlist, adds the wiring capacitance of the extracted core, and compares its gain at 500 MHz with that of the extracted transistors. That difference is the row model_gain. The model never reads a simulated result of the top level. `make records` runs two-tone IIP3 and IIP2 on the model across the band at every corner, with one two-tone run of the transistors as a check, and writes `doc/records.csv`. The datasheet says how to use the model and where it stops.
+`model/elbal.va` is a Verilog-A model of the whole LNA for system simulation. It has the pins of the core, and it carries the input admittance, the gain and poles of both paths, the bounce of the bias nets that capacitors alone decouple, the noise of each device as a current, and the second- and third-order terms of MCG, MCS and MF. The `model` bench (`model/extract.py`) fits it at each corner from the five leaves, each simulated on its own through the sign-off's models and netlist, adds the wiring capacitance of the extracted core, and compares its gain at 500 MHz with that of the extracted transistors. That difference is the row model_gain. The model never reads a simulated result of the top level. `make records` runs two-tone IIP3 and IIP2 on the model across the band at every corner, with three two-tone runs of the extracted transistors as checks, and writes `doc/records.csv`. The datasheet says how to use the model and where it stops.
 
 ## Layout
 
@@ -79,7 +79,7 @@ The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at th
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
 - The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 576 um wide and MCG 192 um, and the input looks like 1.70 pF at 860 MHz on the schematic and 1.93 pF extracted (tt, from the `sparam` data of `make run SIM_ARGS=--schematic` and of the sign-off run). The S11 stretch row is missed for this reason.
-- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop, sized from the small-signal relations of the plan and the headroom at 3.0 V.
+- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
 - N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
 - The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
 - MF is 2.5 um, half the first cut's, because its current lags with the output pole and looks like capacitance at `in`.
@@ -110,7 +110,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
 | `model` | command: each leaf on its own bench, the fit, the model and the extracted core at 500 MHz | gain_err_db, and the model's and the transistors' gain, S11, balance and noise figure for comparison |
 | `dcop`, `noise_devices` | operating point, headroom and noise shares, for the design notes (schematic) | |
-| `twotone` | two-tone transient of the transistors at 500 MHz, for `make records` | iip3_dbm, iip2_sum_dbm, iip2_diff_dbm |
+| `twotone` | two-tone transient of the transistors, 500 MHz and 1 MHz apart unless `fc` and `spacing` are given, for `make records` | iip3_dbm, iip2_sum_dbm, iip2_diff_dbm |
 | `touchstone` | AC with each of the three ports driven in turn, for `make touchstone` | the Touchstone file |
 
 ## Sign-off
