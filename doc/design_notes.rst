@@ -453,7 +453,7 @@ Powers in the synthetic test leaves
   The test leaves of ``tests/cases/synthetic_leaves.spice`` first wrote the cubic terms with ``^``, which in a B source loses the sign of a negative base, and the fitted third-order term came back with the wrong sign. The powers are written as products.
 
 Tolerance of the fit's DC sweeps
-  The first sweeps for the second- and third-order terms ran at the corner's ``reltol=1e-4``. Each point then carried an error of about 0.16 uA in a CG current of 1.9 mA, which the fit over +-50 mV turned into a 0.4% error in the second-order term of the synthetic test leaves and a wrong third-order term. The sweep decks now set ``reltol=1e-7`` for the sweep alone, and the test leaves come back within 0.2%.
+  The first sweeps for the second- and third-order terms ran at the corner's ``reltol=1e-4``. Each point then carried an error of about 0.16 uA in a CG current of 1.9 mA, which the fit over +-50 mV turned into a 0.4% error in the second-order term of the synthetic test leaves. The sweep decks now set ``reltol=1e-7`` for the sweep alone, and the test leaves come back within 0.2%.
 
 Supply current of the bias
   The first fit fed the bias leaf's 100 uA from the same source that measured its supply current, so the model drew the reference twice. The reference now comes from a source of its own.
