@@ -8,7 +8,9 @@ CROSSINGS := ss_cold_hi ff_hot_lo ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot 
 CROSSING_BENCHES := dcop sparam noise balance tran
 # make run SIM_ARGS=--schematic runs every corner on the schematic
 SIM_ARGS := --corner tt
-PYTHON_STAMP := build/python-packages.stamp
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PYTHON_STAMP := $(VENV)/packages.stamp
 
 .PHONY: all run test notes crossings touchstone records plots clean
 all: netlist layout model
@@ -17,17 +19,20 @@ include mk/netlist.mk
 include mk/layout.mk
 include mk/model.mk
 
-# Install the pinned Python packages where they are missing
-$(PYTHON_STAMP): requirements.txt
-	@mkdir -p $(@D)
-	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+# Install the pinned Python packages into a virtual environment under build/.
+# A distribution's own python3 refuses pip (externally managed), so nothing goes into it.
+$(VENV)/pyvenv.cfg:
+	@echo "python: virtual environment in $(VENV)"
+	@python3 -m venv $(VENV)
+
+$(PYTHON_STAMP): requirements.txt $(VENV)/pyvenv.cfg
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
 	@touch $@
 
 # Plotting packages, which the tests of doc/plots.py need too
-PLOT_STAMP := build/plot-packages.stamp
-$(PLOT_STAMP): doc/requirements.txt
-	@mkdir -p $(@D)
-	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+PLOT_STAMP := $(VENV)/plot-packages.stamp
+$(PLOT_STAMP): doc/requirements.txt $(PYTHON_STAMP)
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
 	@touch $@
 
 # Benches at the typical corner, then one table of their rows
@@ -41,7 +46,7 @@ run: $(PYTHON_STAMP) netlist layout
 
 # Measurement tests, then the sign-off of every configuration
 test: $(PYTHON_STAMP) $(PLOT_STAMP) netlist layout
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -79,11 +84,11 @@ touchstone: $(PYTHON_STAMP) netlist layout
 
 # Two-tone IIP3 and IIP2 of the model at every corner and of the extracted core, outside CI
 records: $(PYTHON_STAMP) netlist layout model
-	python3 -m model.records
+	$(PYTHON) -m model.records
 
 # Datasheet plots from the last sign-off run (make test first)
 plots: $(PYTHON_STAMP) $(PLOT_STAMP)
-	python3 doc/plots.py
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

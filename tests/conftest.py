@@ -14,7 +14,7 @@ if str(PROJECT_ROOT) not in sys.path:
 
 @pytest.fixture
 def run_measure():
-    """Run `python3 -m measure.NAME` from the project root."""
+    """Run `python -m measure.NAME` from the project root with this interpreter."""
 
     def run(name, *options, signoff_dir=None):
         environment = dict(os.environ)
@@ -22,7 +22,7 @@ def run_measure():
         if signoff_dir is not None:
             environment["SIGNOFF_DIR"] = str(signoff_dir)
         return subprocess.run(
-            ["python3", "-m", f"measure.{name}", *[str(option) for option in options]],
+            [sys.executable, "-m", f"measure.{name}", *[str(option) for option in options]],
             cwd=PROJECT_ROOT,
             env=environment,
             capture_output=True,

@@ -2,6 +2,7 @@
 
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -174,7 +175,7 @@ def test_linearity_plot_counts_failures(tmp_path):
 def test_script_fails_without_records(tmp_path):
     # redraws nothing before failing
     done = subprocess.run(
-        ["python3", "doc/plots.py", "--run", tmp_path, "--records", tmp_path / "records.csv"],
+        [sys.executable, "doc/plots.py", "--run", tmp_path, "--records", tmp_path / "records.csv"],
         cwd=PROJECT_ROOT, capture_output=True, text=True,
     )
     assert done.returncode == 1
