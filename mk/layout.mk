@@ -7,9 +7,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout
 layout: build/gds/elbal.gds
 
+# The top script and every file it sources
+LAYOUT_SCRIPTS := layout/elbal.tcl layout/procs.tcl layout/elbal_bias.tcl layout/elbal_cg.tcl \
+  layout/elbal_cs.tcl layout/elbal_casc.tcl layout/elbal_fb.tcl
+
 # Magic writes rppd without EXTBlock (111/0), so extblock.py adds it to the GDS.
 # Magic reads stdin after a failing script, hence /dev/null and the check for its closing message.
-build/gds/elbal.gds: layout/elbal.tcl layout/extblock.py $(NETLIST_DIR)/elbal.spice
+build/gds/elbal.gds: $(LAYOUT_SCRIPTS) layout/extblock.py $(NETLIST_DIR)/elbal.spice
 	@echo "layout elbal"
 	@mkdir -p build/layout build/gds
 	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/elbal.tcl \
