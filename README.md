@@ -98,7 +98,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 
 `make run SIM_ARGS=--schematic` runs every corner on the schematic instead. `make notes` prints the operating point, the headroom and the noise shares by device for the design notes, and `make crossings` runs the shortest benches at the crossings of the specification's ranges (both on the schematic, outside CI). `make plots`, `python3 doc/results.py` and `make layout-png` redraw the pictures and the results tables from the last `make test`. `make records` writes the linearity records, and `make touchstone` writes one three-port Touchstone file (`in`, `outp`, `outn`, 75 ohm) of the extracted core per corner into `build/touchstone/`, both outside CI. `.ci/run` checks the tools and runs `make test` on a clean tree.
 
-The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.spice` is SPICE. The layout script is `layout/elbal.tcl`. The benches are plain ngspice decks in `benches/`, and the Python in `measure/` turns their output into figures.
+The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.spice` is SPICE. The layout is drawn by `layout/elbal.tcl`, which sources the shared drawing procedures in `layout/procs.tcl` and one file per leaf (`layout/elbal_cg.tcl`, `elbal_cs.tcl`, `elbal_fb.tcl`, `elbal_casc.tcl` and `elbal_bias.tcl`), then places the blocks and draws the wiring between them, the substrate ring and the port labels. A new block gets a file of its own, which you source from `layout/elbal.tcl` and add to `LAYOUT_SCRIPTS` in `mk/layout.mk`. The benches are plain ngspice decks in `benches/`, and the Python in `measure/` turns their output into figures.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -117,6 +117,6 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 
 `signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, on the netlist extracted from the drawn core, and holds each figure to the specification. `signoff/elbal_layout.toml` adds the DRC, LVS and gain of the drawn core alone. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
 
-The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout script together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
+The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout scripts together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
 
 The design review of the plan, of the corner stage and of the model is kept in `doc/design_review.rst`, and the design notes, with the crossings and the failures met on the way, in `doc/design_notes.rst`.
