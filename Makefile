@@ -13,11 +13,12 @@ PYTHON := $(VENV)/bin/python3
 PYTHON_STAMP := $(VENV)/packages.stamp
 
 .PHONY: all run test notes crossings touchstone records plots clean
-all: netlist layout model
+all: netlist layout model pad
 
 include mk/netlist.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/pad.mk
 
 # Install the pinned Python packages into a virtual environment under build/.
 # A distribution's own python3 refuses pip (externally managed), so nothing goes into it.
