@@ -3,7 +3,7 @@
 # Device sizes (MOS w is the width of one finger)
 set mcs_size    {w 9 l 0.45 nf 8}
 set mbld_size   {w 12.5 l 0.8 nf 4}
-set rcs_size    {w 0.5 l 10}
+set rcs_size    {w 0.5 l 30}
 set cin_size    {w 70 l 70}
 
 # Draw the CS devices
@@ -28,7 +28,7 @@ proc cin_pair {} {
     rect m5 [ax [expr {-$gap - 0.5}]] [expr {$cin_y + 10}] [ax [expr {$gap + 0.5}]] [expr {$cin_y + 14}]
 
     # Place RCS between vg_cs and the gcs bridge
-    set rcs_y [expr {$cin_y - 8}]
+    set rcs_y [expr {$cin_y - 18}]
     place elbal_rcs xrcs [ax 0] $rcs_y
     set bottom [res_tap elbal_rcs [ax 0] $rcs_y R2]
     rect m3 [ax -0.45] [expr {$bottom - 1.4}] [ax 0.45] [expr {$bottom + 0.2}]

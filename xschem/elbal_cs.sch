@@ -8,7 +8,7 @@ T {elbal_cs} -440 -260 0 0 0.5 0.5 {}
 T {same as MB} 90 -85 0 0 0.3 0.3 {}
 T {8 x 72u: gm 33 mS at 3.6 mA, gm/Id 9} 90 55 0 0 0.3 0.3 {}
 T {2 x 7.4 pF: 4% loss against MCS Cgg} -230 15 0 1 0.3 0.3 {}
-T {5.3 kohm: tau 80 ns with CIN} -150 205 0 1 0.3 0.3 {}
+T {15.6 kohm: its noise kept off the gate at 48 MHz, tau 240 ns with CIN} -150 205 0 1 0.3 0.3 {}
 N -400 -40 -20 -40 {lab=vb_casn}
 N 20 -70 20 -120 {lab=dbld}
 N 20 -120 300 -120 {lab=dbld}
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -120 160 0 1 {name=RCS
 w=0.5u
-l=10u
+l=30u
 b=0
 m=1
 model=rppd
