@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := tran sparam noise balance p1db stab
+BENCHES := tran sparam noise balance p1db stab pad
 CROSSINGS := ss_cold_hi ff_hot_lo ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf fs
 CROSSING_BENCHES := dcop sparam noise balance tran
 # make run SIM_ARGS=--schematic runs every corner on the schematic

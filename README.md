@@ -108,6 +108,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `balance` | AC at 860 MHz, with mismatch | gain_imb_db, phase_err_deg |
 | `p1db` | transients at 500 MHz from -40 to 0 dBm | ip1db_dbm |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
+| `pad` | the core behind the extracted pad `elbal_pad` and a bond wire (`lbond`, 1 nH): AC from 10 MHz to 20 GHz, .noise, and the transients of `stab` | s11_max_db, nf_max_db, re_yin_min_ms, ring_ratio |
 | `model` | command: each leaf on its own bench, the fit, the model and the extracted core at 500 MHz | gain_err_db, and the model's and the transistors' gain, S11, balance and noise figure for comparison |
 | `dcop`, `noise_devices` | operating point, headroom and noise shares, for the design notes (schematic) | |
 | `twotone` | two-tone transient of the transistors, 500 MHz and 1 MHz apart unless `fc` and `spacing` are given, for `make records` | iip3_dbm, iip2_sum_dbm, iip2_diff_dbm |
