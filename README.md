@@ -108,6 +108,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `balance` | AC at 860 MHz, with mismatch | gain_imb_db, phase_err_deg |
 | `p1db` | transients at 500 MHz from -40 to 0 dBm | ip1db_dbm |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
+| `loop` | command: AC from 10 MHz to 20 GHz of the core as it is and with CF taken out, source 50, 75 and 100 ohm | loop_gain_max, loop_gain_max_hz, loop_gain_500mhz |
 | `model` | command: each leaf on its own bench, the fit, the model and the extracted core at 500 MHz | gain_err_db, and the model's and the transistors' gain, S11, balance and noise figure for comparison |
 | `dcop`, `noise_devices` | operating point, headroom and noise shares, for the design notes (schematic) | |
 | `twotone` | two-tone transient of the transistors, 500 MHz and 1 MHz apart unless `fc` and `spacing` are given, for `make records` | iip3_dbm, iip2_sum_dbm, iip2_diff_dbm |
@@ -118,5 +119,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 `signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, on the netlist extracted from the drawn core, and holds each figure to the specification. `signoff/elbal_layout.toml` adds the DRC, LVS and gain of the drawn core alone. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
 
 The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout scripts together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
+
+The row mf_loop_gain is the project's own and is not in the locked limits. It holds the return ratio of the MF loop to 0.5 or less at every corner for a source of 50, 75 and 100 ohm. The `loop` bench (`measure/loopgain.py`) runs the source and load of `sparam` twice, on the netlist as it is and on a copy without CF. The extracted devices are renumbered, so CF is found by its terminals, as the only MIM from `outp` to the gate of the NMOS between `vdd` and `in`, and the bench fails if there is not exactly one. Without CF the gate of MF is held by RF and the loop is open. The difference of the two input admittances at `in` is the feedback part, and the return ratio is minus that difference over the sum of the source admittance (the source resistance behind 1 nF) and the open-loop admittance. It is positive where the feedback lowers the input conductance.
 
 The design review of the plan, of the corner stage and of the model is kept in `doc/design_review.rst`, and the design notes, with the crossings and the failures met on the way, in `doc/design_notes.rst`.
