@@ -165,12 +165,12 @@ proc bias_block {ox oy} {
     device sg13_hv_nmos bias_mcgr [dict merge $mos {w 4.5 l 0.45 nf 1}]
     device sg13_hv_nmos bias_mfr [dict merge $mos {w 0.5 l 0.45 nf 1}]
     device sg13_hv_nmos bias_mbr [dict merge $mos {w 12.5 l 0.8 nf 1}]
-    device sg13_hv_nmos bias_mcsr [dict merge $mos {w 9 l 0.45 nf 1}]
+    device sg13_hv_nmos bias_mcsr [dict merge $mos {w 8.5 l 0.45 nf 1}]
     device sg13_hv_nmos bias_mar [dict merge $mos {w 1.4 l 0.6 nf 1}]
     device rppd bias_rsr {w 4 l 63.6 bar 0}
     device rppd bias_rsf {w 0.5 l 40 bar 0}
     device rppd bias_rinr {w 0.5 l 27 bar 0}
-    device rppd bias_rcas {w 0.5 l 110 bar 0}
+    device rppd bias_rcas {w 0.5 l 100 bar 0}
     device rppd bias_rn {w 2 l 6 bar 0}
     device cap_cmim bias_c60 {w 60 l 60 wmax 60 lmax 60}
     device cap_cmim bias_c40 {w 40 l 40 wmax 40 lmax 40}
@@ -527,7 +527,7 @@ proc bias_cs_group {} {
     for {set i 1} {$i <= 4} {incr i} {
         set xi [expr {$x + ($i - 2.5) * $pitch}]
         bias_mos bias_mcsr xmcsr_$i $xi $y
-        bias_r m1 [expr {$xi - 0.5}] 72.5 [expr {$xi + 0.5}] [expr {$y - 5.09}]
+        bias_r m1 [expr {$xi - 0.5}] 72.5 [expr {$xi + 0.5}] [expr {$y - 4.84}]
 
         # Tie drain and gate (top bar) to vg_cs
         bias_strip_via [expr {$xi + $dx}] [expr {$y + 2.9}] [expr {$y + 3.9}]
@@ -566,7 +566,7 @@ proc bias_cs_group {} {
 
     # Tie the MBR ring onto the MCSR[2] ring
     set x2 [expr {$x - 0.5 * $pitch}]
-    bias_r m1 [expr {$x2 + 0.2}] [expr {$y + 5.09}] [expr {$x2 + 1.2}] [expr {$yb - 6.84}]
+    bias_r m1 [expr {$x2 + 0.2}] [expr {$y + 4.84}] [expr {$x2 + 1.2}] [expr {$yb - 6.84}]
 }
 
 # MA bias: MAR into RCAS

@@ -1,9 +1,9 @@
 # Elbal cascode block
 
 # Device sizes (MOS w is the width of one finger)
-set ma_size     {w 12.5 l 0.6 nf 4}
+set ma_size     {w 16 l 0.6 nf 4}
 set mb_size     {w 12.5 l 0.8 nf 4}
-set rload_size  {w 4 l 6.5}
+set rload_size  {w 4 l 6.85}
 
 # Draw the cascodes and loads
 proc cascode_devices {} {

@@ -1,10 +1,11 @@
 # Elbal CG block
 
 # Device sizes (MOS w is the width of one finger)
-set mcg_size    {w 8 l 0.45 nf 8}
+set mcg_size    {w 8.5 l 0.45 nf 8}
 set msink_size  {w 9.375 l 0.45 nf 8}
 set rsink_size  {w 2 l 6}
-set cphase_size {w 10 l 10}
+set cphase_size {w 5 l 5}
+set cn2_size    {w 14 l 14}
 
 # Draw the CG devices
 proc cg_devices {} {
@@ -12,6 +13,7 @@ proc cg_devices {} {
     core_nmos elbal_msink $::msink_size
     core_resistor elbal_rsink $::rsink_size
     core_mim elbal_cphase $::cphase_size
+    core_mim elbal_cn2 $::cn2_size
 }
 
 # Run a gate bus on Metal3 from the axis side to a Metal4 trunk that rises from the channel
@@ -21,7 +23,7 @@ proc gate_trunk {gate dx} {
     rect m4 [ax $dx] [expr {$::channel_top - 1.2}] [ax [expr {$dx + 1}]] [expr {$gate + 0.2}]
 }
 
-# CG and sink group: MCG over MSINK over RSINK, CPHASE on the left
+# CG and sink group: MCG over MSINK over RSINK, CPHASE and CN2 on the left
 proc cg_group {} {
     global band_y
     set rsink_y [expr {$band_y + 5}]
@@ -79,12 +81,21 @@ proc cg_group {} {
     # Place CPHASE between dcg and vss
     set cap_y [expr {$band_y + 47}]
     place elbal_cphase xcphase [ax -90] $cap_y
-    rect m6 [ax -86] [expr {$cap_y - 1}] [ax -80.5] [expr {$cap_y + 1}]
+    rect m6 [ax -90] [expr {$cap_y - 1}] [ax -80.5] [expr {$cap_y + 1}]
     stack [ax -82] $cap_y 4 6
     rect m4 [ax -82.7] [expr {$mcg_y + 1.0}] [ax -81.3] $cap_y
-    rect m5 [ax -100.5] [expr {$cap_y - 1}] [ax -95] [expr {$cap_y + 1}]
+    rect m5 [ax -100.5] [expr {$cap_y - 1}] [ax -90] [expr {$cap_y + 1}]
     rect via4 [ax -99.7] [expr {$cap_y - 0.5}] [ax -98.7] [expr {$cap_y + 0.5}]
     rect m4 [ax -100] [expr {$::channel_top - 1.2}] [ax -96] [expr {$cap_y + 1}]
+
+    # Place CN2 above CPHASE, its top plate on the in lead and its bottom plate on dcg
+    set cn2_y [expr {$::cascode_y + 12.75}]
+    place elbal_cn2 xcn2 [ax -90] $cn2_y
+    rect m6 [ax -90] [expr {$cn2_y - 1}] [ax -74] [expr {$cn2_y + 1}]
+    rect m6 [ax -76] [expr {$::cascode_y + 2.3}] [ax -74] [expr {$cn2_y + 1}]
+    rect m5 [ax -90] [expr {$cn2_y - 6}] [ax -81.2] [expr {$cn2_y - 4}]
+    rect via4 [ax -82.5] [expr {$cn2_y - 5.5}] [ax -81.5] [expr {$cn2_y - 4.5}]
+    rect m4 [ax -82.7] $cap_y [ax -81.3] [expr {$cn2_y - 4.3}]
 
     # Tie the guard rings to the vss spine
     foreach {cell y count} [list elbal_rsink $rsink_y 4 elbal_msink $msink_y 4 elbal_mcg $mcg_y 3] {

@@ -1,7 +1,7 @@
 # Elbal CS block
 
 # Device sizes (MOS w is the width of one finger)
-set mcs_size    {w 9 l 0.45 nf 8}
+set mcs_size    {w 8.5 l 0.45 nf 8}
 set mbld_size   {w 12.5 l 0.8 nf 4}
 set rcs_size    {w 0.5 l 30}
 set cin_size    {w 70 l 70}

@@ -319,7 +319,7 @@ C {lab_pin.sym} 1520 -170 3 0 {name=l73 sig_type=std_logic lab=vg_cs}
 C {lab_pin.sym} 1520 -200 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {one MB finger} 1570 -245 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -60 0 0 {name=MCSR[1:4]
-w=9u
+w=8.5u
 l=0.45u
 ng=1
 m=1
@@ -374,10 +374,10 @@ C {lab_pin.sym} 2120 -90 1 0 {name=l87 sig_type=std_logic lab=vb_cas}
 C {lab_pin.sym} 2080 -60 0 0 {name=l88 sig_type=std_logic lab=vb_cas}
 C {lab_pin.sym} 2120 -30 3 0 {name=l89 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2120 -60 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {MA/71} 2170 -105 0 0 0.3 0.3 {}
+T {MA/91} 2170 -105 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=RCAS
 w=0.5u
-l=110u
+l=100u
 b=0
 m=1
 model=rppd
@@ -386,7 +386,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 30 1 0 {name=l91 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2120 90 3 0 {name=l92 sig_type=std_logic lab=vss}
-T {57 kohm: dcg near 1.35 V} 2150 45 0 0 0.3 0.3 {}
+T {52 kohm: dcg near 1.3 V} 2150 45 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1950 250 0 0 {name=CCAS
 model=cap_cmim
 w=30u

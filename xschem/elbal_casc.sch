@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {elbal_casc} -440 -340 0 0 0.5 0.5 {}
-T {2 x 50u, L 0.6: low Vgs for MCG headroom at 3.0 V} 90 -45 0 0 0.3 0.3 {}
+T {2 x 64u, L 0.6: low Vgs for MCG headroom at 3.0 V} 90 -45 0 0 0.3 0.3 {}
 T {2 x 50u, L 0.8: rout 20 RLe over 1/gm of MBLD} 590 -45 0 0 0.3 0.3 {}
-T {RL 450 ohm, 0.8 V drop: MA headroom at 3.0 V} -10 -85 0 1 0.3 0.3 {}
+T {RL 465 ohm, 0.88 V drop: gain at slow_hot, MA headroom at 3.0 V} -10 -85 0 1 0.3 0.3 {}
 T {same as RLP} 490 -140 0 1 0.3 0.3 {}
 T {RL/(N-1), N = 2} 1270 -140 0 1 0.3 0.3 {}
 N 20 -160 20 -220 {lab=vdd}
@@ -41,7 +41,7 @@ C {opin.sym} 1600 0 0 0 {name=p6 lab=outn sim_pinnumber=7}
 C {iopin.sym} 1600 -220 0 0 {name=p7 lab=vdd sim_pinnumber=8}
 C {iopin.sym} 1600 240 0 0 {name=p8 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MA[1:2]
-w=50u
+w=64u
 l=0.6u
 ng=4
 m=1
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 20 -130 0 1 {name=RLP
 w=4u
-l=6.5u
+l=6.85u
 b=0
 m=1
 model=rppd
@@ -67,7 +67,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 520 -130 0 0 {name=RLN
 w=4u
-l=6.5u
+l=6.85u
 b=0
 m=1
 model=rppd
@@ -76,7 +76,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1300 -130 0 0 {name=RBLD
 w=4u
-l=6.5u
+l=6.85u
 b=0
 m=1
 model=rppd

@@ -6,7 +6,7 @@ S {}
 E {}
 T {elbal_cs} -440 -260 0 0 0.5 0.5 {}
 T {same as MB} 90 -85 0 0 0.3 0.3 {}
-T {8 x 72u: gm 33 mS at 3.6 mA, gm/Id 9} 90 55 0 0 0.3 0.3 {}
+T {8 x 68u: gm 32 mS at 3.8 mA; 8.5u fingers trim the input capacitance} 90 55 0 0 0.3 0.3 {}
 T {2 x 7.4 pF: 4% loss against MCS Cgg} -230 15 0 1 0.3 0.3 {}
 T {15.6 kohm: its noise kept off the gate at 48 MHz, tau 240 ns with CIN} -150 205 0 1 0.3 0.3 {}
 N -400 -40 -20 -40 {lab=vb_casn}
@@ -42,7 +42,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MCS[1:8]
-w=72u
+w=68u
 l=0.45u
 ng=8
 m=1
