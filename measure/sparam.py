@@ -47,6 +47,11 @@ def measure_sparam(table, reference=REFERENCE_OHM):
     gain_min, f_gain_min = worst(band_frequency, band_gain, largest=False)
     gain_max, _ = worst(band_frequency, band_gain, largest=True)
 
+    # input admittance at the top of the band, as a conductance and a capacitance
+    admittance = iin / vin
+    conductance = value_at(frequency, admittance.real, BAND_HIGH_HZ, "ac admittance")
+    susceptance = value_at(frequency, admittance.imag, BAND_HIGH_HZ, "ac admittance")
+
     result.note(f"{band_frequency.size} points in band including both edges")
     result.figure("s11_max_db", s11_max)
     result.figure("f_s11_max_mhz", f_s11_max / 1e6)
@@ -54,6 +59,8 @@ def measure_sparam(table, reference=REFERENCE_OHM):
     result.figure("f_gain_min_mhz", f_gain_min / 1e6)
     result.figure("gain_max_db", gain_max)
     result.figure("gain_860_db", value_at(frequency, gain_db, BAND_HIGH_HZ, "ac gain"))
+    result.figure("g_in_860_ms", conductance * 1e3)
+    result.figure("c_in_860_pf", susceptance / (2 * np.pi * BAND_HIGH_HZ) * 1e12)
     return result
 
 

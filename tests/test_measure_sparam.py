@@ -86,7 +86,7 @@ def test_cli_prints_figures(tmp_path, run_measure):
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert set(found) == {"s11_max_db", "f_s11_max_mhz", "gain_min_db", "f_gain_min_mhz",
-                          "gain_max_db", "gain_860_db"}
+                          "gain_max_db", "gain_860_db", "g_in_860_ms", "c_in_860_pf"}
     assert found["s11_max_db"] == pytest.approx(-9.5424, abs=1e-3)
 
 
@@ -105,3 +105,21 @@ def test_bad_input_fails(tmp_path, run_measure, damage):
     assert done.returncode == 1
     assert "ac.dat" in done.stderr
     assert figures(done.stdout) == {}
+
+
+@pytest.mark.parametrize("conductance, capacitance", [(15e-3, 1.5e-12), (13e-3, 2.0e-12)])
+def test_input_conductance_and_capacitance_at_860(tmp_path, conductance, capacitance):
+    # a parallel GC input, with no sweep point at 860 MHz
+    impedance = 1 / (conductance + 2j * np.pi * FREQUENCY * capacitance)
+    found = measure(tmp_path, ac_columns(impedance, 2.0, -2.0))
+    assert found["g_in_860_ms"] == pytest.approx(conductance * 1e3, rel=1e-6)
+    assert found["c_in_860_pf"] == pytest.approx(capacitance * 1e12, rel=1e-3)
+
+
+def test_inductive_input_reads_negative_capacitance(tmp_path):
+    impedance = 75 + 2j * np.pi * FREQUENCY * 10e-9
+    found = measure(tmp_path, ac_columns(impedance, 2.0, -2.0))
+    admittance = 1 / (75 + 2j * np.pi * 860e6 * 10e-9)
+    assert found["c_in_860_pf"] == pytest.approx(admittance.imag / (2 * np.pi * 860e6) * 1e12, rel=1e-3)
+    assert found["c_in_860_pf"] < 0
+    assert found["g_in_860_ms"] == pytest.approx(admittance.real * 1e3, rel=1e-3)
