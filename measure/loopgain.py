@@ -1,4 +1,4 @@
-"""Loop gain of the MF feedback."""
+"""Loop gain of the MF feedback and CN2."""
 
 import argparse
 import math
@@ -52,6 +52,32 @@ def feedback_cap(text, output="outp", supply="vdd", source="in"):
     The follower is the NMOS with one diffusion on SUPPLY and the other on SOURCE. Drain and source
     are taken in either order, because the extracted netlist does not keep them.
     """
+    def pick(scope):
+        gates = {nodes[1] for _, _, _, nodes, model in scope
+                 if "nmos" in model and len(nodes) >= 3 and {nodes[0], nodes[2]} == {supply, source}}
+        return _caps_between(scope, output, gates)
+
+    return _only_cap(text, pick, f"between {output} and the gate of an NMOS from {supply} to {source}")
+
+
+def neutralization_cap(text, source="in", gate="vg_cg"):
+    """Line span and nodes of the MIM between SOURCE and the drain of the common-gate NMOS.
+
+    The common-gate device is the NMOS gated by GATE with a diffusion on SOURCE, and its other
+    diffusion is the drain. MA is not used to find it, because MA sits in another leaf of the
+    schematic and only the extracted netlist would show both.
+    """
+    def pick(scope):
+        drains = set()
+        for _, _, _, nodes, model in scope:
+            if "nmos" in model and len(nodes) >= 3 and nodes[1] == gate and source in (nodes[0], nodes[2]):
+                drains |= {nodes[0], nodes[2]} - {source}
+        return _caps_between(scope, source, drains)
+
+    return _only_cap(text, pick, f"between {source} and the drain of an NMOS gated by {gate} from {source}")
+
+
+def _only_cap(text, pick, where):
     found = []
     scope = []
     for first, last, line in logical_lines(text):
@@ -60,32 +86,38 @@ def feedback_cap(text, output="outp", supply="vdd", source="in"):
         if keyword == ".subckt":
             scope = []
         elif keyword == ".ends":
-            found += _caps_in_scope(scope, output, supply, source)
+            found += pick(scope)
             scope = []
         elif parts := element(line):
             scope.append((first, last, *parts))
-    found += _caps_in_scope(scope, output, supply, source)
+    found += pick(scope)
     if len(found) != 1:
         named = ", ".join(instance for _, _, instance, _ in found) or "none"
-        raise MeasureError(f"{len(found)} cap_cmim between {output} and the gate of an NMOS"
-                           f" from {supply} to {source}, not exactly one ({named})")
+        raise MeasureError(f"{len(found)} cap_cmim {where}, not exactly one ({named})")
     return found[0]
 
 
-def _caps_in_scope(scope, output, supply, source):
-    gates = {nodes[1] for _, _, _, nodes, model in scope
-             if "nmos" in model and len(nodes) >= 3 and {nodes[0], nodes[2]} == {supply, source}}
+def _caps_between(scope, node, others):
     return [(first, last, instance, nodes) for first, last, instance, nodes, model in scope
-            if model == "cap_cmim" and len(nodes) == 2 and output in nodes
-            and (set(nodes) - {output}) & gates]
+            if model == "cap_cmim" and len(nodes) == 2 and node in nodes
+            and (set(nodes) - {node}) & others]
 
 
-def open_loop(text):
-    """The netlist with the feedback MIM taken out, and that MIM's instance and nodes."""
-    first, last, instance, nodes = feedback_cap(text)
+def without(text, caps, loops):
+    """The netlist with the given MIMs commented out."""
     lines = text.splitlines()
-    kept = lines[:first] + [f"* {instance} {' '.join(nodes)} cap_cmim taken out to open the MF loop"] + lines[last + 1:]
-    return "\n".join(kept) + "\n", instance, nodes
+    for first, last, instance, nodes in sorted(caps, reverse=True):
+        lines[first:last + 1] = [f"* {instance} {' '.join(nodes)} cap_cmim taken out to open the {loops}"]
+    return "\n".join(lines) + "\n"
+
+
+def open_netlists(text):
+    """Copies without CF and without CF and CN2, and the two MIMs as (instance, nodes)."""
+    cf = feedback_cap(text)
+    cn2 = neutralization_cap(text)
+    mf_open = without(text, [cf], "MF loop")
+    both_open = without(text, [cf, cn2], "MF and CN2 loops")
+    return mf_open, both_open, cf[2:], cn2[2:]
 
 
 def source_admittance(frequency, rs, board=BOARD_F):
@@ -125,8 +157,8 @@ def same_frequencies(closed, opened, where):
         raise MeasureError(f"{where}: the closed and open runs have different frequencies")
 
 
-def loop_figures(sweep_closed, sweep_open, point_closed, point_open, rs):
-    """Figures of the loop gain from the tables of the closed and open runs."""
+def ratio_figures(sweep_closed, sweep_open, point_closed, point_open, rs):
+    """Peak, its frequency, magnitude at the point, and the lowest point of one return ratio."""
     # sweep
     frequency, closed = input_admittance(sweep_closed)
     frequency_open, opened = input_admittance(sweep_open)
@@ -144,16 +176,32 @@ def loop_figures(sweep_closed, sweep_open, point_closed, point_open, rs):
     if spot.size != 1 or not math.isclose(spot[0], POINT_HZ, rel_tol=1e-6):
         raise MeasureError(f"point run is at {spot} Hz, not {POINT_HZ:g} Hz alone")
     at_point = abs(return_ratio(spot, closed_spot, open_spot, rs)[0])
+    return largest, at_hz, at_point, ratio[0], frequency[0]
 
-    low = ratio[0]
+
+def loop_figures(tables, rs):
+    """Figures of both loops together and of MF alone, from the tables of the three runs.
+
+    TABLES holds closed_sweep, closed_point and the same of mf_open (CF taken out) and open
+    (CF and CN2 taken out).
+    """
+    def figures(opened):
+        return ratio_figures(tables["closed_sweep"], tables[f"{opened}_sweep"],
+                             tables["closed_point"], tables[f"{opened}_point"], rs)
+
+    largest, at_hz, at_point, low, low_hz = figures("open")
+    mf_largest, mf_at_hz, mf_at_point, _, _ = figures("mf_open")
     return {
         "loop_gain_max": largest,
         "loop_gain_max_hz": at_hz,
         "loop_gain_500mhz": at_point,
-    }, low, frequency[0]
+        "mf_loop_gain_max": mf_largest,
+        "mf_loop_gain_max_hz": mf_at_hz,
+        "mf_loop_gain_500mhz": mf_at_point,
+    }, low, low_hz
 
 
-AC_DECK = """* Elbal MF loop gain, {name}
+AC_DECK = """* Elbal loop gain, {name}
 .include "{header}"
 .include "{netlist}"
 
@@ -200,19 +248,23 @@ def source_resistance(option):
 
 
 def simulate(rs):
-    """Run the closed and open decks on signoff's header and netlist; their tables by name."""
+    """Run the closed and both open decks on signoff's header and netlist; their tables by name."""
     header, netlist, folder = environment()
-    opened_text, instance, nodes = open_loop(netlist.read_text())
-    print(f"loopgain: opening the loop at {instance} ({' '.join(nodes)})", flush=True)
-    opened = folder / "cells_open.spice"
-    opened.write_text(opened_text)
+    mf_text, open_text, cf, cn2 = open_netlists(netlist.read_text())
+    for loop, (instance, nodes) in (("MF", cf), ("CN2", cn2)):
+        print(f"loopgain: opening the {loop} loop at {instance} ({' '.join(nodes)})", flush=True)
+    mf_open = folder / "cells_mf_open.spice"
+    mf_open.write_text(mf_text)
+    both_open = folder / "cells_open.spice"
+    both_open.write_text(open_text)
 
     tables = {}
-    for name, cells in (("closed", netlist), ("open", opened)):
+    for name, cells in (("closed", netlist), ("mf_open", mf_open), ("open", both_open)):
         print(f"loopgain: run {name}, rs {rs:g} ohm", flush=True)
         deck = AC_DECK.format(name=name, header=header, netlist=cells, rs=rs, board=BOARD_F,
                               points=POINTS_PER_DECADE, low=LOW_HZ, high=HIGH_HZ, point=POINT_HZ)
-        tables |= run_text(folder, f"loop_{name}", deck, [f"{name}_sweep.dat", f"{name}_point.dat"])
+        found = run_text(folder, f"loop_{name}", deck, [f"{name}_sweep.dat", f"{name}_point.dat"])
+        tables |= {table.removesuffix(".dat"): value for table, value in found.items()}
     return tables
 
 
@@ -223,8 +275,7 @@ def main(argv=None):
     try:
         rs = source_resistance(args.rs)
         tables = simulate(rs)
-        figures, low, low_hz = loop_figures(tables["closed_sweep.dat"], tables["open_sweep.dat"],
-                                            tables["closed_point.dat"], tables["open_point.dat"], rs)
+        figures, low, low_hz = loop_figures(tables, rs)
     except MeasureError as error:
         print(f"loopgain: error: {error}", file=sys.stderr)
         return 1
