@@ -109,7 +109,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `p1db` | transients at 500 MHz from -40 to 0 dBm | ip1db_dbm |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
 | `pad` | the core behind the extracted pad `elbal_pad` and a bond wire (`lbond`, 1 nH): AC from 10 MHz to 20 GHz, .noise, and the transients of `stab` | s11_max_db, nf_max_db, re_yin_min_ms, ring_ratio |
-| `loop` | command: AC from 10 MHz to 20 GHz of the core as it is and with CF taken out, source 50, 75 and 100 ohm | loop_gain_max, loop_gain_max_hz, loop_gain_500mhz |
+| `loop` | command: AC from 10 MHz to 20 GHz of the core as it is, without CF, and without CF and CN2, source 50, 75 and 100 ohm | loop_gain_max, loop_gain_max_hz, loop_gain_500mhz (both loops), mf_loop_gain_max, mf_loop_gain_max_hz, mf_loop_gain_500mhz (MF alone) |
 | `model` | command: each leaf on its own bench, the fit, the model and the extracted core at 500 MHz | gain_err_db, and the model's and the transistors' gain, S11, balance and noise figure for comparison |
 | `dcop`, `noise_devices` | operating point, headroom and noise shares, for the design notes (schematic) | |
 | `twotone` | two-tone transient of the transistors, 500 MHz and 1 MHz apart unless `fc` and `spacing` are given, for `make records` | iip3_dbm, iip2_sum_dbm, iip2_diff_dbm |
@@ -121,6 +121,6 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 
 The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout scripts together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
 
-The row mf_loop_gain is the project's own and is not in the locked limits. It holds the return ratio of the MF loop to 0.5 or less at every corner for a source of 50, 75 and 100 ohm. The `loop` bench (`measure/loopgain.py`) runs the source and load of `sparam` twice, on the netlist as it is and on a copy without CF. The extracted devices are renumbered, so CF is found by its terminals, as the only MIM from `outp` to the gate of the NMOS between `vdd` and `in`, and the bench fails if there is not exactly one. Without CF the gate of MF is held by RF and the loop is open. The difference of the two input admittances at `in` is the feedback part, and the return ratio is minus that difference over the sum of the source admittance (the source resistance behind 1 nF) and the open-loop admittance. It is positive where the feedback lowers the input conductance.
+The row mf_loop_gain is the project's own and is not in the locked limits. It holds the return ratio of the two positive loops at `in`, MF and the neutralization by CN2, opened together, to 0.5 or less at every corner for a source of 50, 75 and 100 ohm. The `loop` bench (`measure/loopgain.py`) runs the source and load of `sparam` three times, on the netlist as it is, on a copy without CF, and on a copy without CF and CN2. The extracted devices are renumbered, so both capacitors are found by their terminals, and the bench fails unless there is exactly one of each. CF is the MIM from `outp` to the gate of the NMOS between `vdd` and `in`. CN2 is the MIM from `in` to the drain of MCG, the NMOS with a diffusion on `in` and its gate on `vg_cg`. Without CF the gate of MF is held by RF, and without CN2 nothing couples `dcg` back to `in`. The difference of the input admittances at `in` with and without the capacitors is the feedback part, and the return ratio is minus that difference over the sum of the source admittance (the source resistance behind 1 nF) and the open-loop admittance. It is positive where the feedback lowers the input conductance. loop_gain_max is taken with both capacitors out, and mf_loop_gain_max with CF alone out, so you can see how much of the return ratio is MF's. Note that the whole current of CN2 is taken out with it, so CN2 counts as a load where `dcg` no longer follows `in`, and the peak of loop_gain_max can sit at 20 GHz for that reason.
 
 The design review of the plan, of the corner stage and of the model is kept in `doc/design_review.rst`, and the design notes, with the crossings and the failures met on the way, in `doc/design_notes.rst`.
