@@ -14,9 +14,12 @@ from measure.errors import MeasureError  # noqa: E402
 RUN = ROOT / "build/signoff/elbal/spec/values.csv"
 README = ROOT / "README.md"
 TABLE = ROOT / "doc/results.rst"
+OWN_TABLE = ROOT / "doc/results_own.rst"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 START = "<!-- results: written by doc/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
+OWN_START = "<!-- own rows: written by doc/results.py, do not edit by hand -->"
+OWN_END = "<!-- end of own rows -->"
 RUN_NAME = "signoff run signoff/elbal.toml (make test), extracted core"
 
 # row, parameter, conditions, limit, digits
@@ -32,7 +35,16 @@ ROWS = (
     ("stability", "Ring ratio after an input pulse", "source 50, 75 and 100 ohm", "0.1 max", 4),
     ("model_gain", "Model gain error", "500 MHz, model against the transistors", "0.5 dB max", 2),
 )
-UNITS = {"gain": "dB", "function": "dB", "nf": "dB", "s11": "dB", "gain_imbalance": "dB",
+# Rows of the project's own beyond the specification: the pad bench and the loop bench
+OWN_ROWS = (
+    ("pad_s11", "S11 behind the pad", "1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz", "-8 dB max", 2),
+    ("pad_nf", "Noise figure behind the pad", "1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz", "5.5 dB max", 2),
+    ("pad_re_yin", "Least real part of Yin", "bond wire, pad and core, 10 MHz to 20 GHz, 1 and 3 nH", "0 mS min", 4),
+    ("pad_ring", "Ring ratio behind the pad", "1 and 3 nH, source 50, 75 and 100 ohm", "0.1 max", 4),
+    ("mf_loop_gain", "Return ratio of the MF and CN2 loops", "largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm", "0.5 max", 3),
+)
+UNITS = {"pad_s11": "dB", "pad_nf": "dB", "pad_re_yin": "mS", "pad_ring": "", "mf_loop_gain": "",
+         "gain": "dB", "function": "dB", "nf": "dB", "s11": "dB", "gain_imbalance": "dB",
          "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB"}
 
 
@@ -67,10 +79,10 @@ def summary(entries, row):
             "corners": sorted({corner for corner, _, _ in entries}, key=CORNERS.index)}
 
 
-def table_rows(values):
+def table_rows(values, rows=ROWS):
     """The table's lines as (parameter, conditions, min, typ, max, unit, limit)."""
     lines = []
-    for row, parameter, conditions, limit, digits in ROWS:
+    for row, parameter, conditions, limit, digits in rows:
         if row not in values:
             raise ResultsError(f"row {row} is missing from the run")
         figures = summary(values[row], row)
@@ -102,11 +114,11 @@ def restructured(lines):
     return "\n".join(text) + "\n"
 
 
-def replace_block(text, block):
-    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+def replace_block(text, block, start=START, end=END):
+    pattern = re.compile(re.escape(start) + r".*?" + re.escape(end), re.S)
     if len(pattern.findall(text)) != 1:
-        raise ResultsError(f"{README}: needs exactly one results block between its markers")
-    return pattern.sub(lambda _: f"{START}\n{block}\n{END}", text)
+        raise ResultsError(f"{README}: needs exactly one block between the markers {start}")
+    return pattern.sub(lambda _: f"{start}\n{block}\n{end}", text)
 
 
 def main(argv=None):
@@ -114,11 +126,16 @@ def main(argv=None):
     run = Path(argv[0]) if argv else RUN
     try:
         print(f"results: reading {run}")
-        lines = table_rows(read_values(run))
+        values = read_values(run)
+        lines = table_rows(values)
+        own_lines = table_rows(values, OWN_ROWS)
         TABLE.write_text(restructured(lines))
         print(f"results: wrote {TABLE.relative_to(ROOT)}")
-        README.write_text(replace_block(README.read_text(), markdown(lines)))
-        print(f"results: wrote the table of {README.relative_to(ROOT)}")
+        OWN_TABLE.write_text(restructured(own_lines))
+        print(f"results: wrote {OWN_TABLE.relative_to(ROOT)}")
+        text = replace_block(README.read_text(), markdown(lines))
+        README.write_text(replace_block(text, markdown(own_lines), OWN_START, OWN_END))
+        print(f"results: wrote the tables of {README.relative_to(ROOT)}")
     except MeasureError as error:
         print(f"results: error: {error}", file=sys.stderr)
         return 1

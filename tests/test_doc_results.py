@@ -17,13 +17,18 @@ def write_values(path, rows):
 
 def full_run():
     rows = []
-    for row, *_ in results.ROWS:
+    for row, *_ in results.ROWS + results.OWN_ROWS:
         if row == "power":
             rows.append((row, "tt", 20.9))
             continue
         for index, corner in enumerate(CORNERS):
             if row in ("gain_imbalance", "phase_imbalance"):
                 rows += [(row, f"{corner} sample {sample}", 0.1 * sample + index) for sample in (1, 2, 3)]
+            elif row in ("pad_ring", "mf_loop_gain"):
+                rows += [(row, f"{corner} rs={rs}", 0.001 * index + rs * 1e-5) for rs in (50, 75, 100)]
+            elif row == "pad_re_yin":
+                rows += [(row, f"{corner} lbond={lbond}", 0.07 - 0.06 * (lbond == "3n") + 0.001 * index)
+                         for lbond in ("1n", "3n")]
             elif row == "stability":
                 rows += [(row, f"{corner} rs={rs}", 0.001 * index + rs * 1e-5) for rs in (50, 75, 100)]
             else:
@@ -88,3 +93,25 @@ def test_readme_block():
     assert results.replace_block(text, block) == f"intro\n{results.START}\n| a |\n{results.END}\nrest\n"
     with pytest.raises(results.ResultsError):
         results.replace_block("no markers", block)
+
+
+def test_own_rows(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", full_run()))
+    lines = {line[0]: line for line in results.table_rows(values, results.OWN_ROWS)}
+    # least real part: 3 nH at tt, greatest: 1 nH at fast_cold
+    assert lines["Least real part of Yin"][2:5] == ("0.0100", "0.0400", "0.0730")
+    assert lines["Return ratio of the MF and CN2 loops"][2:5] == ("0.001", "0.001", "0.004")
+
+
+def test_missing_own_row_fails(tmp_path):
+    rows = [row for row in full_run() if row[0] != "pad_s11"]
+    values = results.read_values(write_values(tmp_path / "values.csv", rows))
+    results.table_rows(values)
+    with pytest.raises(results.ResultsError, match="pad_s11"):
+        results.table_rows(values, results.OWN_ROWS)
+
+
+def test_own_block_markers():
+    text = f"{results.START}\nx\n{results.END}\n{results.OWN_START}\nold\n{results.OWN_END}\n"
+    done = results.replace_block(text, "| b |", results.OWN_START, results.OWN_END)
+    assert done == f"{results.START}\nx\n{results.END}\n{results.OWN_START}\n| b |\n{results.OWN_END}\n"
