@@ -31,7 +31,9 @@ module elbal(in, outp, outn, iref, vdd, vss);
 
     // bias outputs with the total gate capacitance on each; the gate charge's
     // response to a source or drain (cgs, cgd) and the reverse terms (csg, cdg)
-    // are kept apart because the kit's charge model does not make them equal
+    // are kept apart because the kit's charge model does not make them equal.
+    // The source and drain terms (csd, cds) are kept apart too. cds is negative in
+    // saturation, because the drain charge rises with the source.
     parameter real gbcg = 1e-3 from [0:inf);
     parameter real cbcg = 5e-12 from [0:inf);
     parameter real gbcas = 1e-3 from [0:inf);
@@ -39,7 +41,7 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real gbcasn = 1e-3 from [0:inf);
     parameter real cbcasn = 1e-12 from [0:inf);
 
-    // common-gate path: MCG, the sink, MA and RLp
+    // common-gate path: MCG with CN2, the sink, MA and RLp
     parameter real gcg = 18e-3 from (0:inf);
     parameter real gcg2 = 0;
     parameter real gcg3 = 0;
@@ -49,6 +51,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cgdcg = 0.05e-12 from [0:inf);
     parameter real csgcg = 0.2e-12 from [0:inf);
     parameter real cdgcg = 0.05e-12 from [0:inf);
+    parameter real csdcg = 0.3e-12 from [0:inf);
+    parameter real cdscg = 0.1e-12;
     parameter real gsink = 0;
     parameter real cin = 1e-12 from [0:inf);
     parameter real cdcg = 0.3e-12 from [0:inf);
@@ -59,6 +63,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cgda = 0.02e-12 from [0:inf);
     parameter real csga = 0.1e-12 from [0:inf);
     parameter real cdga = 0.02e-12 from [0:inf);
+    parameter real csda = 0.01e-12;
+    parameter real cdsa = -0.15e-12;
     parameter real rlp = 440 from (0:inf);
     parameter real cp = 0.05e-12 from [0:inf);
 
@@ -70,6 +76,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real gmcs2 = 0;
     parameter real gmcs3 = 0;
     parameter real gocs = 0;
+    parameter real cgdcs = 0.15e-12 from [0:inf);
+    parameter real cdgcs = 0.45e-12 from [0:inf);
     parameter real cx = 0.5e-12 from [0:inf);
     parameter real gmbld = 10e-3 from [0:inf);
     parameter real gmbldg = 8e-3 from [0:inf);
@@ -78,6 +86,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real csgbld = 0.1e-12 from [0:inf);
     parameter real cgdbld = 0.02e-12 from [0:inf);
     parameter real cdgbld = 0.02e-12 from [0:inf);
+    parameter real csdbld = 0.01e-12;
+    parameter real cdsbld = -0.15e-12;
     parameter real rbld = 440 from (0:inf);
     parameter real cdbld = 0.1e-12 from [0:inf);
     parameter real gmb = 10e-3 from (0:inf);
@@ -87,6 +97,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
     parameter real cgdb = 0.02e-12 from [0:inf);
     parameter real csgb = 0.1e-12 from [0:inf);
     parameter real cdgb = 0.02e-12 from [0:inf);
+    parameter real csdb = 0.01e-12;
+    parameter real cdsb = -0.15e-12;
     parameter real rln = 440 from (0:inf);
     parameter real cn = 0.05e-12 from [0:inf);
 
@@ -164,6 +176,10 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(dcg, in) <+ white_noise(sncg, "cg");
         I(dcg, vss) <+ cdcg * ddt(V(dcg, vss));
 
+        // charge of CN2 and MCG between in and dcg
+        I(in, vss) <+ -csdcg * ddt(V(dcg, vss));
+        I(dcg, vss) <+ -cdscg * ddt(V(in, vss));
+
         // MA into RLp
         I(outp, dcg) <+ icg + gma * (vdcg - V(dcg, vss)) + gmag * (V(vb_cas, vss) - vcas)
                         + goa * (V(outp, dcg) - (voutp - vdcg));
@@ -171,17 +187,20 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(vdd, outp) <+ V(vdd, outp) / rlp;
         I(vdd, outp) <+ white_noise(snrlp, "rlp");
         I(outp, vss) <+ cp * ddt(V(outp, vss));
+        I(dcg, vss) <+ -csda * ddt(V(outp, vss));
+        I(outp, vss) <+ -cdsa * ddt(V(dcg, vss));
 
         // MCS gate through CIN, biased by RCS
         I(in, gcs) <+ cc * ddt(V(in, gcs));
         I(gcs, vss) <+ (V(gcs, vss) - vgcs) / rcs + cgcs * ddt(V(gcs, vss));
         I(gcs, vss) <+ white_noise(4 * `P_K * $temperature / rcs, "rcs");
+        I(gcs, vss) <+ -cgdcs * ddt(V(x, vss));
 
         // MCS into x
         vg = V(gcs, vss) - vgcs;
         I(x, vss) <+ ics + gmcs * vg + gmcs2 * vg * vg + gmcs3 * vg * vg * vg + gocs * (V(x, vss) - vx);
         I(x, vss) <+ white_noise(sncs, "cs");
-        I(x, vss) <+ cx * ddt(V(x, vss));
+        I(x, vss) <+ cx * ddt(V(x, vss)) - cdgcs * ddt(V(gcs, vss));
 
         // MBLD takes its share of x through RBLD
         I(dbld, x) <+ ibld + gmbld * (vx - V(x, vss)) + gmbldg * (V(vb_casn, vss) - vcasn)
@@ -190,6 +209,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(vdd, dbld) <+ V(vdd, dbld) / rbld;
         I(vdd, dbld) <+ white_noise(snrbld, "rbld");
         I(dbld, vss) <+ cdbld * ddt(V(dbld, vss));
+        I(x, vss) <+ -csdbld * ddt(V(dbld, vss));
+        I(dbld, vss) <+ -cdsbld * ddt(V(x, vss));
 
         // MB into RLn
         I(outn, x) <+ ics - ibld + gmb * (vx - V(x, vss)) + gmbg * (V(vb_casn, vss) - vcasn)
@@ -198,6 +219,8 @@ module elbal(in, outp, outn, iref, vdd, vss);
         I(vdd, outn) <+ V(vdd, outn) / rln;
         I(vdd, outn) <+ white_noise(snrln, "rln");
         I(outn, vss) <+ cn * ddt(V(outn, vss));
+        I(x, vss) <+ -csdb * ddt(V(outn, vss));
+        I(outn, vss) <+ -cdsb * ddt(V(x, vss));
 
         // MF gate from outp through CF, and its dummy from outn
         I(outp, gf) <+ cf * ddt(V(outp, gf));

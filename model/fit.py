@@ -48,6 +48,8 @@ def cg_parameters(y, hertz=FIT_HZ):
 
     The gate charge's response to the source and drain (cgs, cgd) and the reverse terms
     (csg, cdg) are taken apart, because the kit's charge model does not make them equal.
+    The same holds between in and dcg, where CN2 adds to MCG's own source and drain charge.
+    cdscg can be negative, as MCG's drain charge rises with its source in saturation.
     """
     gocg = y["dcg", "dcg"].real
     cgs = -_cap(y, "vg_cg", "in", hertz)
@@ -61,6 +63,8 @@ def cg_parameters(y, hertz=FIT_HZ):
         "cgdcg": _check("cgdcg", cgd, 0, 1e-10, "F"),
         "csgcg": _check("csgcg", -_cap(y, "in", "vg_cg", hertz), 0, 1e-10, "F"),
         "cdgcg": _check("cdgcg", -_cap(y, "dcg", "vg_cg", hertz), 0, 1e-10, "F"),
+        "csdcg": _check("csdcg", -_cap(y, "in", "dcg", hertz), 0, 1e-10, "F"),
+        "cdscg": _check("cdscg", -_cap(y, "dcg", "in", hertz), -1e-10, 1e-10, "F"),
         "cggcg": _check("cggcg", _cap(y, "vg_cg", "vg_cg", hertz), 0, 1e-10, "F"),
         "cin_cg": _check("cin_cg", _cap(y, "in", "in", hertz), 0, 1e-10, "F"),
         "cdcg_cg": _check("cdcg_cg", _cap(y, "dcg", "dcg", hertz), 0, 1e-10, "F"),
@@ -84,6 +88,7 @@ def cs_parameters(y, gate, low, hertz=FIT_HZ):
     """MCS with its coupling and MBLD, from the CS leaf with in, x, dbld and vb_casn held.
 
     gate is the MCS gate's share of the voltage at in, and low holds both at the low point.
+    MCS's gate and drain reach each other through CIN, so both terms are scaled by gate.
     """
     w = _omega(hertz)
     cc, shunt = gate_node(y["in", "in"], gate, hertz, "MCS")
@@ -91,27 +96,41 @@ def cs_parameters(y, gate, low, hertz=FIT_HZ):
     gobld = -y["x", "dbld"].real
     gmbld = -y["dbld", "x"].real - gobld
     cgs = -_cap(y, "vb_casn", "x", hertz)
+    drive = y["x", "in"] / gate
+    cgd = (-y["in", "x"] / (1j * w * gate)).real
+
+    # Take out the swing at x that returns through cgd and MCS, which the model carries itself
+    loop = drive * cgd * gate / cc
+    x_x = y["x", "x"] - loop
     return {
         "cc": _check("cc", cc, 1e-13, 1e-9, "F"),
         "cgcs": _check("cgcs", shunt.imag / w, 0, 1e-10, "F"),
         "rcs": _check("rcs", 1 / low_shunt.real, 10, 1e8, "ohm"),
-        "gmcs": _check("gmcs", (y["x", "in"] / gate).real, 1e-4, 1, "S"),
+        "gmcs": _check("gmcs", drive.real, 1e-4, 1, "S"),
+        "cgdcs": _check("cgdcs", cgd, 0, 1e-10, "F"),
+        "cdgcs": _check("cdgcs", -drive.imag / w, 0, 1e-10, "F"),
         "gmbld": _check("gmbld", gmbld, 0, 1, "S"),
         "gmbldg": _check("gmbldg", y["dbld", "vb_casn"].real, 0, 1, "S"),
         "gobld": _check("gobld", gobld, -1e-3, 0.1, "S"),
-        "gocs": _check("gocs", y["x", "x"].real - gmbld - gobld, -0.01, 0.1, "S"),
+        "gocs": _check("gocs", x_x.real - gmbld - gobld, -0.01, 0.1, "S"),
         "cgdbld": _check("cgdbld", -_cap(y, "vb_casn", "dbld", hertz), 0, 1e-10, "F"),
         "cdgbld": _check("cdgbld", -_cap(y, "dbld", "vb_casn", hertz), 0, 1e-10, "F"),
         "cdbld_cs": _check("cdbld_cs", _cap(y, "dbld", "dbld", hertz), 0, 1e-10, "F"),
         "cgsbld": _check("cgsbld", cgs, 0, 1e-10, "F"),
         "csgbld": _check("csgbld", -_cap(y, "x", "vb_casn", hertz), 0, 1e-10, "F"),
+        "csdbld": _check("csdbld", -_cap(y, "x", "dbld", hertz), -1e-10, 1e-10, "F"),
+        "cdsbld": _check("cdsbld", -_cap(y, "dbld", "x", hertz), -1e-10, 1e-10, "F"),
         "cggbld": _check("cggbld", _cap(y, "vb_casn", "vb_casn", hertz), 0, 1e-10, "F"),
-        "cx_cs": _check("cx_cs", _cap(y, "x", "x", hertz), 0, 1e-10, "F"),
+        "cx_cs": _check("cx_cs", x_x.imag / w, 0, 1e-10, "F"),
     }
 
 
 def cascode_parameters(y, side, hertz=FIT_HZ):
-    """One cascode and its load from the cascode leaf; side p is MA on dcg, n is MB on x."""
+    """One cascode and its load from the cascode leaf; side p is MA on dcg, n is MB on x.
+
+    The source and drain terms (csd, cds) are kept apart like the gate terms, and cds is
+    negative in saturation.
+    """
     device, source, output, gate, node = {
         "p": ("a", "dcg", "outp", "vb_cas", "cdcg_casc"),
         "n": ("b", "x", "outn", "vb_casn", "cx_casc"),
@@ -128,6 +147,8 @@ def cascode_parameters(y, side, hertz=FIT_HZ):
         f"cgd{device}": _check(f"cgd{device}", cgd, 0, 1e-10, "F"),
         f"csg{device}": _check(f"csg{device}", -_cap(y, source, gate, hertz), 0, 1e-10, "F"),
         f"cdg{device}": _check(f"cdg{device}", -_cap(y, output, gate, hertz), 0, 1e-10, "F"),
+        f"csd{device}": _check(f"csd{device}", -_cap(y, source, output, hertz), -1e-10, 1e-10, "F"),
+        f"cds{device}": _check(f"cds{device}", -_cap(y, output, source, hertz), -1e-10, 1e-10, "F"),
         f"cgg{device}": _check(f"cgg{device}", _cap(y, gate, gate, hertz), 0, 1e-10, "F"),
         f"c{side}": _check(f"c{side}", _cap(y, output, output, hertz), 0, 1e-10, "F"),
         node: _check(node, _cap(y, source, source, hertz), 0, 1e-10, "F"),

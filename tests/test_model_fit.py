@@ -58,11 +58,14 @@ def test_taylor_bad_sweep(damage):
 
 
 # admittances of known leaves
-def cg_admittances(gcg=17e-3, gate=15e-3, output=0.4e-3, sink=0.125e-3, cin=200e-15, cdcg=300e-15, cgs=250e-15, cgd=50e-15):
+def cg_admittances(gcg=17e-3, gate=15e-3, output=0.4e-3, sink=0.125e-3, cin=200e-15, cdcg=300e-15, cgs=250e-15, cgd=50e-15,
+                   coupling=300e-15, drain=200e-15):
+    # coupling is a capacitor from in to dcg, and drain a charge on dcg that rises with in
     return {
-        ("in", "in"): sink + gcg + output + 1j * W * (cin + cgs),
-        ("dcg", "in"): -(gcg + output),
-        ("dcg", "dcg"): output + 1j * W * (cdcg + cgd),
+        ("in", "in"): sink + gcg + output + 1j * W * (cin + cgs + coupling),
+        ("in", "dcg"): -output - 1j * W * coupling,
+        ("dcg", "in"): -(gcg + output) - 1j * W * (coupling - drain),
+        ("dcg", "dcg"): output + 1j * W * (cdcg + cgd + coupling + drain),
         ("dcg", "vg_cg"): gate - 1j * W * 0.9 * cgd,
         ("vg_cg", "in"): -1j * W * cgs,
         ("vg_cg", "dcg"): -1j * W * cgd,
@@ -72,7 +75,7 @@ def cg_admittances(gcg=17e-3, gate=15e-3, output=0.4e-3, sink=0.125e-3, cin=200e
 
 
 def test_cg_parameters():
-    found = fit.cg_parameters(cg_admittances())
+    found = fit.cg_parameters(cg_admittances(coupling=0, drain=0))
     assert found["gcg"] == pytest.approx(17e-3)
     assert found["gmcgg"] == pytest.approx(15e-3)
     assert found["gocg"] == pytest.approx(0.4e-3)
@@ -85,6 +88,23 @@ def test_cg_parameters():
     assert found["cdgcg"] == pytest.approx(45e-15)
 
 
+@pytest.mark.parametrize("coupling, drain", [(300e-15, 200e-15), (300e-15, 0), (0, 200e-15), (150e-15, 400e-15)])
+def test_cg_coupling(coupling, drain):
+    found = fit.cg_parameters(cg_admittances(coupling=coupling, drain=drain))
+    print(f"csdcg {found['csdcg'] * 1e15:.3f} fF, cdscg {found['cdscg'] * 1e15:.3f} fF")
+    assert found["csdcg"] == pytest.approx(coupling, rel=1e-9, abs=1e-21)
+    assert found["cdscg"] == pytest.approx(coupling - drain, rel=1e-9, abs=1e-21)
+    assert found["cin_cg"] == pytest.approx(450e-15 + coupling, rel=1e-9)
+    assert found["cdcg_cg"] == pytest.approx(350e-15 + coupling + drain, rel=1e-9)
+
+
+def test_cg_negative_coupling_fails():
+    y = cg_admittances()
+    y["in", "dcg"] = y["in", "dcg"].conjugate()
+    with pytest.raises(MeasureError, match="csdcg"):
+        fit.cg_parameters(y)
+
+
 def test_cg_swapped_sign_fails():
     y = cg_admittances()
     y["dcg", "in"] = -y["dcg", "in"]
@@ -94,10 +114,10 @@ def test_cg_swapped_sign_fails():
 
 def cascode_admittances(sides):
     y = {}
-    for (source, output, gate), (gm, gate_gm, conductance, load, cs, cd, csource, cout) in sides.items():
+    for (source, output, gate), (gm, gate_gm, conductance, load, cs, cd, csource, cout, csd, cds) in sides.items():
         y[source, source] = gm + conductance + 1j * W * (csource + cs)
-        y[output, source] = -(gm + conductance)
-        y[source, output] = -conductance
+        y[output, source] = -(gm + conductance) - 1j * W * cds
+        y[source, output] = -conductance - 1j * W * csd
         y[output, output] = 1 / load + conductance + 1j * W * (cout + cd)
         y[output, gate] = gate_gm - 1j * W * 0.5 * cd
         y[source, gate] = -gate_gm - 1j * W * 0.7 * cs
@@ -109,8 +129,8 @@ def cascode_admittances(sides):
 
 def test_cascode_sides_kept_apart():
     y = cascode_admittances({
-        ("dcg", "outp", "vb_cas"): (9.8e-3, 8.5e-3, 0.33e-3, 440.0, 190e-15, 30e-15, 100e-15, 90e-15),
-        ("x", "outn", "vb_casn"): (9.0e-3, 7.5e-3, 0.10e-3, 450.0, 240e-15, 40e-15, 200e-15, 80e-15),
+        ("dcg", "outp", "vb_cas"): (9.8e-3, 8.5e-3, 0.33e-3, 440.0, 190e-15, 30e-15, 100e-15, 90e-15, 10e-15, -150e-15),
+        ("x", "outn", "vb_casn"): (9.0e-3, 7.5e-3, 0.10e-3, 450.0, 240e-15, 40e-15, 200e-15, 80e-15, 7e-15, -143e-15),
     })
     p = fit.cascode_parameters(y, "p")
     n = fit.cascode_parameters(y, "n")
@@ -119,10 +139,12 @@ def test_cascode_sides_kept_apart():
     assert (p["cgsa"], p["cgda"], p["cp"], p["cdcg_casc"]) == pytest.approx((190e-15, 30e-15, 120e-15, 290e-15))
     assert (n["cgsb"], n["cgdb"], n["cn"], n["cx_casc"]) == pytest.approx((240e-15, 40e-15, 120e-15, 440e-15))
     assert (p["csga"], p["cdga"], n["csgb"], n["cdgb"]) == pytest.approx((133e-15, 15e-15, 168e-15, 20e-15))
+    assert (p["csda"], p["cdsa"], n["csdb"], n["cdsb"]) == pytest.approx((10e-15, -150e-15, 7e-15, -143e-15), rel=1e-9)
 
 
 def test_gate_through_capacitor():
-    cc, cg, rcs, gm = 14e-12, 1e-12, 5e3, 33e-3
+    # cg holds the gate's whole capacitance with x held, cgd among it
+    cc, cg, rcs, gm, cgd, cdg = 14e-12, 1e-12, 5e3, 33e-3, 150e-15, 450e-15
 
     def gate(hertz):
         w = 2 * math.pi * hertz
@@ -132,8 +154,9 @@ def test_gate_through_capacitor():
 
     y_in, ratio = gate(fit.FIT_HZ)
     low_y, low_ratio = gate(1e6)
-    y = {("in", "in"): y_in, ("x", "in"): gm * ratio, ("x", "x"): 10.05e-3 + 1j * W * 0.5e-12,
-         ("dbld", "x"): -9.05e-3, ("x", "dbld"): -0.05e-3,
+    y = {("in", "in"): y_in, ("x", "in"): (gm - 1j * W * cdg) * ratio, ("in", "x"): -1j * W * cgd * ratio,
+         ("x", "x"): 10.05e-3 + 1j * W * 0.5e-12 + (gm - 1j * W * cdg) * cgd * ratio / cc,
+         ("dbld", "x"): -9.05e-3 + 1j * W * 135e-15, ("x", "dbld"): -0.05e-3 - 1j * W * 5e-15,
          ("vb_casn", "dbld"): -1j * W * 25e-15, ("dbld", "vb_casn"): 7.5e-3 - 1j * W * 20e-15,
          ("dbld", "dbld"): 0.05e-3 + 1j * W * 60e-15, ("vb_casn", "x"): -1j * W * 240e-15,
          ("vb_casn", "vb_casn"): 1j * W * 240e-15, ("x", "vb_casn"): -7.5e-3 - 1j * W * 200e-15}
@@ -142,8 +165,12 @@ def test_gate_through_capacitor():
     assert found["cgcs"] == pytest.approx(cg, rel=1e-9)
     assert found["rcs"] == pytest.approx(rcs, rel=1e-9)
     assert found["gmcs"] == pytest.approx(gm, rel=1e-9)
+    assert found["cgdcs"] == pytest.approx(cgd, rel=1e-9)
+    assert found["cdgcs"] == pytest.approx(cdg, rel=1e-9)
+    assert (found["csdbld"], found["cdsbld"]) == pytest.approx((5e-15, -135e-15), rel=1e-9)
     assert found["gmbld"] == pytest.approx(9e-3)
     assert found["gocs"] == pytest.approx(1e-3)
+    assert found["cx_cs"] == pytest.approx(0.5e-12, rel=1e-9)
     assert found["csgbld"] == pytest.approx(200e-15)
     assert (found["gobld"], found["cgdbld"], found["cdgbld"]) == pytest.approx((0.05e-3, 25e-15, 20e-15))
 
@@ -242,12 +269,13 @@ def test_synthetic_leaves(tmp_path, monkeypatch):
     print(f"model {model:.4f} dB, synthetic core {synthetic:.4f} dB; noise figure {model_nf:.3f} and {synthetic_nf:.3f} dB")
     expected = {
         "gcg": 17e-3, "gmcgg": 15e-3, "gocg": 0.4e-3, "gsink": 0.125e-3, "gcg2": 40e-3, "gcg3": 5e-3,
-        "cgscg": 250e-15, "cgdcg": 50e-15, "cin": 470e-15, "cdcg": 640e-15,
-        "gmcs": 33e-3, "gmcs2": 80e-3, "gmcs3": 20e-3, "gocs": 1e-3, "cc": 14e-12, "cgcs": 1e-12, "rcs": 5e3,
-        "gmbld": 9e-3, "gmbldg": 7.5e-3, "gobld": 0.05e-3, "cx": 1.18e-12, "rbld": 430, "cdbld": 125e-15,
-        "cgdbld": 25e-15, "cdgbld": 25e-15,
-        "gma": 9.8e-3, "gmag": 8.5e-3, "goa": 0.33e-3, "rlp": 440, "cp": 120e-15,
-        "gmb": 9e-3, "gmbg": 7.5e-3, "gob": 0.1e-3, "rln": 450, "cn": 110e-15,
+        "cgscg": 250e-15, "cgdcg": 50e-15, "cin": 770e-15, "cdcg": 1150e-15, "csdcg": 300e-15, "cdscg": 100e-15,
+        "gmcs": 33e-3, "gmcs2": 80e-3, "gmcs3": 20e-3, "gocs": 1e-3, "cc": 14e-12, "cgcs": 1.15e-12, "rcs": 5e3,
+        "cgdcs": 150e-15, "cdgcs": 450e-15,
+        "gmbld": 9e-3, "gmbldg": 7.5e-3, "gobld": 0.05e-3, "cx": 1.642e-12, "rbld": 430, "cdbld": 270e-15,
+        "cgdbld": 25e-15, "cdgbld": 25e-15, "csdbld": 5e-15, "cdsbld": -135e-15,
+        "gma": 9.8e-3, "gmag": 8.5e-3, "goa": 0.33e-3, "rlp": 440, "cp": 290e-15, "csda": 10e-15, "cdsa": -150e-15,
+        "gmb": 9e-3, "gmbg": 7.5e-3, "gob": 0.1e-3, "rln": 450, "cn": 267e-15, "csdb": 7e-15, "cdsb": -143e-15,
         "cf": 0.6e-12, "cgf": 10e-15, "rf": 50e3, "gmf": 0.32e-3, "gmfs": 0.37e-3, "gmf2": 2e-3, "gmf3": 1e-3,
         "gbcg": 0.2e-3, "gbcas": 0.25e-3, "gbcasn": 1e-3, "cbcg": 5.3e-12, "cbcas": 1.62e-12, "cbcasn": 2.135e-12,
         "vin": 0.87, "vx": 0.83, "icg": 1.9e-3, "ics": 3.8e-3, "ibld": 1.9e-3, "imf": 0.07e-3,

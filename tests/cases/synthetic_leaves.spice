@@ -2,7 +2,9 @@
 * Each device is a polynomial current about its operating point, so the fit must return
 * the coefficients below. Numbers follow the typical corner's fit. Powers are written as
 * products because the ^ of a B source loses the sign of a negative base. The bias
-* outputs vg_cs, vg_f and vb_sink are stiff, as the model takes them to be.
+* outputs vg_cs, vg_f and vb_sink are stiff, as the model takes them to be. A capacitor
+* from an inverting E source gives a drain charge that falls with the source, as a
+* saturated device's does, so the terms between source and drain differ each way.
 
 .subckt elbal_bias iref vg_cg vg_cs vg_f vb_sink vb_cas vb_casn vdd vss
 riref iref vss 24k
@@ -33,6 +35,9 @@ cin in vss 200f
 cdcg dcg vss 300f
 cgs vg_cg in 250f
 cgd vg_cg dcg 50f
+cn2 in dcg 300f
+ecds ncds vss in vss -1
+ccds ncds dcg 200f
 .ends
 
 .subckt elbal_cs in x dbld vg_cs vb_casn vss
@@ -47,6 +52,12 @@ cx x vss 500f
 cgsbld vb_casn x 240f
 cgdbld vb_casn dbld 25f
 cdbld dbld vss 60f
+cgdcs gcs x 150f
+ecdg ncdg vss gcs vss 1
+ccdg ncdg x 300f
+csdbld x dbld 5f
+ebld nbld vss x vss -1
+cdsbld nbld dbld 140f
 .ends
 
 .subckt elbal_fb outp outn in vg_f vdd vss
@@ -76,6 +87,12 @@ cgsa vb_cas dcg 190f
 cgda vb_cas outp 30f
 cgsb vb_casn x 240f
 cgdb vb_casn outn 30f
+csda dcg outp 10f
+ea na vss dcg vss -1
+cdsa na outp 160f
+csdb x outn 7f
+eb nb vss x vss -1
+cdsb nb outn 150f
 .ends
 
 .subckt elbal in outp outn iref vdd vss
