@@ -299,9 +299,9 @@ Behavioural model
 
 ``model/elbal.va`` is fitted by the ``model`` bench (``model/extract.py``) from the five leaves, each simulated on its own at the corner's models, temperature and supply. The bias leaf gives the gate voltages at 100 uA. The operating point of the signal leaves follows from passes between them: the CG leaf finds the level of ``in`` with MF's current injected, the FB leaf gives MF's current, and the CS and cascode leaves give the voltage at ``x`` as the crossing of two swept currents. MB and MBLD share ``x`` with a loop gain near -1, so a plain pass between those two leaves diverged (below). The passes stop when no node moves by 0.5 mV, after 5 to 7 passes.
 
-Each leaf is then held at its operating point and driven at one port at a time, and its admittances at 500 MHz give the transconductances, output conductances and capacitances, with RCS and RF taken at 1 MHz. The noise current into each held port at 500 MHz gives the noise densities, and DC sweeps of 200 mV fitted over +-50 mV give the second- and third-order terms of MCG, MCS and MF. The wiring of the drawn core is read from the capacitors of the extracted netlist. A coupling between two model nodes stays a coupling, and the rest goes to ground. The model never reads a simulated result of the top level.
+Each leaf is then held at its operating point and driven at one port at a time, and its admittances at 500 MHz give the transconductances, output conductances and capacitances, with RCS and RF taken at 1 MHz. The capacitance between two signal pins of a leaf is kept as two terms, one for the charge on each pin, because a saturated device's drain charge answers its source differently from the reverse. This covers CN2 with MCG's own charge between ``in`` and ``dcg`` (``csdcg`` and ``cdscg``), the sources and drains of MA, MB and MBLD, and the gate and drain of MCS, which reach ``in`` through CIN. The noise current into each held port at 500 MHz gives the noise densities, and DC sweeps of 200 mV fitted over +-50 mV give the second- and third-order terms of MCG, MCS and MF. The wiring of the drawn core is read from the capacitors of the extracted netlist. A coupling between two model nodes stays a coupling, and the rest goes to ground. The model never reads a simulated result of the top level.
 
-The fit on the schematic leaves agrees with the extracted core within 0.13 dB at 500 MHz at the four corners, and the model is low at every one:
+The fit on the schematic leaves agrees with the extracted core within 0.10 dB at 500 MHz at the four corners, and the model is low at every one:
 
 .. list-table::
    :header-rows: 1
@@ -311,23 +311,23 @@ The fit on the schematic leaves agrees with the extracted core within 0.13 dB at
      - Extracted core (dB)
      - gain_err_db
    * - tt
-     - 18.41
-     - 18.53
-     - 0.12
+     - 18.68
+     - 18.77
+     - 0.09
    * - slow_hot
-     - 17.55
-     - 17.65
-     - 0.10
+     - 17.81
+     - 17.89
+     - 0.08
    * - slow_cold
-     - 19.69
-     - 19.80
-     - 0.11
+     - 19.94
+     - 20.02
+     - 0.08
    * - fast_cold
-     - 19.04
-     - 19.17
-     - 0.13
+     - 19.33
+     - 19.43
+     - 0.09
 
-These figures are those of the ``model`` bench in the sign-off run (``make test``), on the extracted core. Against the schematic top level (``signoff sim signoff/elbal.toml model --corner tt --schematic``) the error is 0.02 dB at tt, so most of the 0.1 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, which may count part of the layout's capacitance twice. This was not separated further.
+These figures come from the ``model`` bench on the extracted core, one ``signoff sim signoff/elbal.toml model --corner C -j 2`` run for each corner. Against the schematic top level (``signoff sim signoff/elbal.toml model --corner tt --schematic``) the error is 0.02 dB at tt, so most of the 0.09 dB comes with the layout. The model takes the wiring of the extraction on top of the junction areas of the schematic leaves, while the extracted devices carry the junction areas of the drawn fingers, which may count part of the layout's capacitance twice. This was not separated further.
 
 The bench also prints both circuits' figures away from 500 MHz and their noise figures (same run, model against extracted core):
 
@@ -341,31 +341,31 @@ The bench also prints both circuits' figures away from 500 MHz and their noise f
      - Phase error at 860 MHz (deg)
      - NF at 500 MHz (dB)
    * - tt
-     - 19.02 / 17.46 against 19.09 / 17.62
-     - -9.91 against -9.20
-     - 0.43 against 0.38
-     - 2.24 against 1.76
-     - 4.02 against 3.78
+     - 19.38 / 17.59 against 19.45 / 17.69
+     - -9.61 against -9.96
+     - 0.32 against 0.27
+     - 0.22 against 0.57
+     - 4.03 against 3.71
    * - slow_hot
-     - 18.25 / 16.44 against 18.31 / 16.58
-     - -9.51 against -8.98
-     - 0.18 against 0.24
-     - 1.45 against 2.79
-     - 4.52 against 4.29
+     - 18.65 / 16.51 against 18.71 / 16.61
+     - -9.20 against -9.64
+     - 0.33 against 0.40
+     - 1.82 against 0.92
+     - 4.53 against 4.21
    * - slow_cold
-     - 20.34 / 18.67 against 20.41 / 18.83
-     - -9.76 against -9.01
-     - 0.09 against 0.13
-     - 2.09 against 1.30
-     - 3.22 against 2.98
+     - 20.70 / 18.79 against 20.76 / 18.88
+     - -9.50 against -9.78
+     - 0.23 against 0.29
+     - 0.26 against 1.03
+     - 3.22 against 2.93
    * - fast_cold
-     - 19.57 / 18.23 against 19.64 / 18.40
-     - -9.71 against -8.93
-     - 0.48 against 0.43
-     - 1.92 against 1.90
-     - 3.43 against 3.18
+     - 19.93 / 18.43 against 20.00 / 18.53
+     - -9.38 against -9.63
+     - 0.44 against 0.38
+     - 0.08 against 0.76
+     - 3.43 against 3.12
 
-The model's gain stays within 0.17 dB of the transistors' at the band edges. Its input is too well matched at 860 MHz by 0.5 to 0.8 dB, and its phase error is off by up to 1.3 deg, so S11 and the phase balance should be taken from the transistors. Its noise figure reads 0.22 to 0.25 dB high at every corner. The noise densities are white and taken one device at a time with the other ports held, and the cause of the difference was not separated.
+The model's gain stays within 0.10 dB of the transistors' at the band edges. Its S11 at 860 MHz is within 0.44 dB of the transistors' and now reads high, and its phase error is within 0.9 deg. S11 and the phase balance should still be taken from the transistors. Its noise figure reads 0.30 to 0.32 dB high at every corner. The noise densities are white and taken one device at a time with the other ports held, and the cause of the difference was not separated.
 
 ``make records`` runs the two-tone records of the model and three two-tone runs of the extracted core, and compares them:
 
@@ -448,6 +448,9 @@ Gate charge of the kit's model
 
 A compiler limit
   With eleven wiring couplings written as two-terminal branches between model nodes, the compiled model gave NaN at the operating point, while nine or fewer worked, whichever were left out. The couplings are now written as charge on each node's branch to ``vss``, which keeps the same equations and works.
+
+Charge between source and drain
+  When CN2 went in from ``in`` to ``dcg``, the ``model`` bench at tt on the extracted core gave S11 at 860 MHz of -8.79 dB against the transistors' -9.96 dB, and a phase error of 10.4 against 0.57 deg. The fit read only each pin's own capacitance, so CN2 stood in the model as a capacitor to ground at both ends, where ``dcg`` really follows ``in`` with a gain of about 1.7. With CN2 and MCG's charge carried between ``in`` and ``dcg``, S11 read -10.80 dB and the phase error 7.3 deg. The rest came from the same omission elsewhere. MA, MB and MBLD each carry about 150 fF from source to drain, which delays each output by 4 to 5 deg at 860 MHz, and MCS's gate and drain charge was missing too. The fit now keeps both terms of every such pair. The MCS gate term also lets the swing at ``x`` return through MCS, which the CS leaf's admittance at ``x`` already holds, so that share is taken out of ``gocs`` and of the capacitance at ``x``. Before that was done, gain_err_db at tt was 0.17 dB, and after it 0.09 dB.
 
 Powers in the synthetic test leaves
   The test leaves of ``tests/cases/synthetic_leaves.spice`` first wrote the cubic terms with ``^``, which in a B source loses the sign of a negative base, and the fitted third-order term came back with the wrong sign. The powers are written as products.
