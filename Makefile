@@ -37,7 +37,7 @@ $(PLOT_STAMP): doc/requirements.txt $(PYTHON_STAMP)
 	@touch $@
 
 # Benches at the typical corner, then one table of their rows
-run: $(PYTHON_STAMP) netlist layout
+run: $(PYTHON_STAMP) netlist layout pad
 	@rm -rf build/signoff/elbal.sim.*
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench"; \
@@ -46,7 +46,7 @@ run: $(PYTHON_STAMP) netlist layout
 	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
-test: $(PYTHON_STAMP) $(PLOT_STAMP) netlist layout
+test: $(PYTHON_STAMP) $(PLOT_STAMP) netlist layout pad model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

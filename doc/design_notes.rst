@@ -33,47 +33,47 @@ Operating point
      - MA margin (V)
      - MB rout / RLe
    * - tt
-     - 0.869
-     - 1.718
-     - 0.834
-     - 1.000
-     - 0.61
+     - 0.876
+     - 1.745
+     - 0.839
+     - 0.999
      - 0.63
-     - 0.25
-     - 0.36
-     - 61
-   * - slow_hot
-     - 0.955
-     - 1.399
-     - 0.885
-     - 0.991
-     - 0.16
-     - 0.65
+     - 0.63
      - 0.26
-     - 0.23
-     - 46
+     - 0.32
+     - 58
+   * - slow_hot
+     - 0.963
+     - 1.437
+     - 0.891
+     - 0.990
+     - 0.20
+     - 0.65
+     - 0.27
+     - 0.18
+     - 42
    * - slow_cold
-     - 0.926
-     - 1.449
-     - 0.913
-     - 1.002
-     - 0.31
+     - 0.931
+     - 1.475
+     - 0.917
+     - 1.001
+     - 0.33
      - 0.73
      - 0.30
-     - 0.30
-     - 46
+     - 0.25
+     - 43
    * - fast_cold
-     - 0.777
-     - 2.030
-     - 0.779
-     - 1.009
-     - 1.05
+     - 0.782
+     - 2.042
+     - 0.783
+     - 1.008
+     - 1.06
      - 0.60
-     - 0.23
-     - 0.49
-     - 65
+     - 0.24
+     - 0.46
+     - 62
 
-MCG, MCS and the sink keep at least 0.15 V above Vdsat at every corner, and the branch currents agree within 1%. MA keeps 0.23 V at slow_hot, where ``vdd`` is 3.0 V and the loads drop 0.85 V. The output of MA stays far above 20 RLe at every corner, because its source sees the CG drain.
+MCG, MCS and the sink keep at least 0.15 V above Vdsat at every corner, and the branch currents agree within 1% (0.990 at slow_hot, at the edge of the budget). MA keeps 0.18 V at slow_hot, where ``vdd`` is 3.0 V and the loads drop about 0.9 V. The output resistance of MA stays far above 20 RLe at every corner, because its source sees the CG drain.
 
 Crossings
 ---------
@@ -93,79 +93,79 @@ Crossings
      - Least margin (V)
      - I(RLn)/I(RLp)
    * - ss, 3.6 V, -40 C, wcs
-     - -9.94
-     - 19.19
-     - 3.48
-     - 0.03
-     - 1.01
-     - 19.96
-     - 0.31 (sink)
-     - 1.006
-   * - ff, 3.0 V, 85 C, bcs
-     - -10.13
-     - 16.42
-     - 5.15
-     - 0.65
-     - 2.79
-     - 16.77
-     - 0.19 (sink)
-     - 0.994
-   * - ss, 3.0 V, -40 C, bcs
-     - -10.15
-     - 18.08
-     - 3.81
-     - 0.25
-     - 2.52
-     - 18.60
-     - 0.21 (sink)
-     - 1.008
-   * - ss, 3.0 V, 85 C, bcs
-     - -10.37
-     - 16.01
-     - 5.16
-     - 0.47
-     - 3.50
-     - 16.48
-     - 0.18 (sink)
-     - 0.996
-   * - ff, 3.6 V, -40 C, wcs
-     - -9.46
-     - 19.62
-     - 3.49
-     - 0.01
-     - 0.61
-     - 20.37
+     - -10.99
+     - 19.27
+     - 3.40
+     - 0.15
+     - 1.36
+     - 20.01
      - 0.32 (sink)
-     - 1.004
-   * - ff, 3.6 V, 85 C, wcs
-     - -9.98
-     - 17.51
-     - 4.90
-     - 0.32
-     - 0.59
-     - 18.12
-     - 0.29 (sink)
+     - 0.996
+   * - ff, 3.0 V, 85 C, bcs
+     - -11.03
+     - 16.53
+     - 5.03
+     - 0.58
+     - 0.38
+     - 16.88
+     - 0.19 (sink)
+     - 0.993
+   * - ss, 3.0 V, -40 C, bcs
+     - -11.05
+     - 18.23
+     - 3.60
+     - 0.26
+     - 0.10
+     - 18.73
+     - 0.22 (sink)
+     - 1.006
+   * - ss, 3.0 V, 85 C, bcs
+     - -11.24
+     - 16.15
+     - 5.04
+     - 0.49
+     - 1.45
+     - 16.58
+     - 0.18 (sink)
      - 0.994
+   * - ff, 3.6 V, -40 C, wcs
+     - -10.48
+     - 19.68
+     - 3.40
+     - 0.22
+     - 2.16
+     - 20.43
+     - 0.33 (sink)
+     - 0.993
+   * - ff, 3.6 V, 85 C, wcs
+     - -11.00
+     - 17.50
+     - 4.79
+     - 0.01
+     - 1.78
+     - 18.19
+     - 0.30 (sink)
+     - 0.987
    * - sf, 3.3 V, 27 C
-     - -10.22
-     - 17.75
-     - 4.34
-     - 0.30
-     - 1.92
-     - 18.32
-     - 0.25 (sink)
-     - 1.001
+     - -11.23
+     - 17.84
+     - 4.24
+     - 0.22
+     - 0.38
+     - 18.42
+     - 0.26 (sink)
+     - 0.998
    * - fs, 3.3 V, 27 C
-     - -10.03
-     - 17.95
-     - 4.34
-     - 0.34
-     - 1.71
-     - 18.48
-     - 0.25 (sink)
-     - 0.999
+     - -11.04
+     - 18.03
+     - 4.24
+     - 0.24
+     - 0.76
+     - 18.59
+     - 0.26 (sink)
+     - 0.996
 
-The least margin is that of MCG, MCS and the sink. MA keeps 0.23 V at ff, 3.6 V, 85 C with wcs passives.
+The least margin is that of MCG, MCS and the sink. MA keeps 0.18 V at ff, 3.6 V, 85 C with wcs passives, where the branch ratio from the transient, 0.987, is 1.3% off and outside the 1% budget. The other crossings stay within 0.8%.
 
 Margin before drawing
 ---------------------
@@ -213,37 +213,41 @@ Noise by device
    * - MCS
      - 0.51
      - 0.53
-     - 0.66
+     - 0.65
    * - RSINK and MSINK
      - 0.30
      - 0.30
      - 0.33
    * - RLp and RLn
-     - 0.34
-     - 0.40
-     - 0.50
+     - 0.33
+     - 0.37
+     - 0.46
    * - MB and MBLD
      - 0.24
      - 0.33
-     - 0.42
+     - 0.41
+   * - MCG and MA
+     - 0.00
+     - 0.10
+     - 0.15
    * - RCS
-     - 0.12
+     - 0.04
      - 0.01
      - 0.01
    * - Bias network
-     - 0.10
+     - 0.09
      - 0.00
      - 0.00
-   * - MF
+   * - MF and RF
      - 0.03
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.03
    * - F - 1, all devices
-     - 1.64
-     - 1.72
-     - 2.11
+     - 1.54
+     - 1.65
+     - 2.03
 
-The bias network adds 0.10 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS. The noise figure at tt is 4.34 dB against the stretch row's 4 dB, which stays missed.
+The bias network adds 0.09 at 48 MHz, where the noise of the CS replica reaches the MCS gate through RCS, and RCS itself 0.04 (0.10 and 0.12 with RCS at 5.3 kohm). MCG and MA add 0.10 at 860 MHz, where the cancelling of the CG channel noise is no longer complete. The noise figure at tt is 4.24 dB on the schematic and 4.09 dB extracted (``noise`` bench), against the stretch row's 4 dB, which stays missed.
 
 Drawn core
 ----------
@@ -293,6 +297,205 @@ The layout costs each row a little. The schematic figures below come from ``make
      - 0.0037 (fast_cold)
 
 The 159 fF at ``in`` is what the layout costs S11: -9.70 dB on the schematic and -8.93 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.82 against 4.93 dB at slow_hot). The extracted netlist holds each finger as a device of its own (MCS as 64 devices of 9 um), and the kit's model gives each instance its own gate and substrate network. This is the likely cause, but it was not separated further.
+
+Findings on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Diffusion on ``in`` (D3)
+  The extracted netlist gives MFd, one finger of 2.5 um with its drain and source both on ``in``, a source of 75.6 um2 and 529 um of perimeter. That diffusion is not drawn. A KLayout count of the diffusion strips on ``in`` in the GDS (before this stage) found 31 strips of 96.1 um2 in all: the inner strips of MCG and MSINK and the three small strips of MF and MFd, which are exactly what the devices carry in the extracted netlist. MFd's drain and source are on one net, so Magic's netlist writer merges them into one terminal, and for a terminal with no area of its own it writes the node's whole diffusion. Every other device on ``in`` carries its own area, so the node's diffusion is counted twice, through MFd. With MFd's source set to its own strip (0.85 um2, 5.68 um) in a copy of the extracted netlist, S11 at fast_cold reads -9.80 dB instead of -9.63 dB, and the capacitance at 860 MHz 1.78 pF instead of 1.82 pF (``sparam`` run folder of ``signoff sim``, rerun by hand). The layout is correct and stays. The extracted figures at ``in`` are about 45 fF pessimistic, and the sign-off judges them as they are.
+
+Noise figure lower extracted than on the schematic (D4)
+  ``noise_devices`` on both netlists at tt and slow_hot puts the difference in the transistors' gate and substrate resistances. The kit's hv model gives each instance a fixed gate resistance (RGO, 35 ohm) and substrate resistances that scale with its fingers. The schematic holds MCS as 8 instances of 8 fingers and the extracted netlist as 64 instances of one finger, so eight times as many of these resistances stand in parallel. On the core before this stage MCS's share of F - 1 fell by 0.09 at tt at every frequency, MB and MBLD by 0.03 and MSINK by 0.01, while the loads, RSINK, RCS and MF moved by 0.001 or less. Split into mechanisms, gate resistance and substrate network fell by 0.14 to 0.16 together while channel noise rose a little. Splitting every multi-finger transistor of the schematic into one instance per finger (by hand, tt) reproduced 92% of the difference at 48 MHz and 40% at 860 MHz, where the split copy's larger junction areas load ``x``. On the built core the extracted F - 1 is lower by 0.13 at 48 MHz and 0.09 at 860 MHz at tt, again mostly in MCS (0.09) and in MB and MBLD (0.03). So the extracted noise figure is optimistic by about 0.1 to 0.2 dB wherever the drawn fingers are single instances, and this is a property of the model card, not margin.
+
+r3_cmc warnings (D8)
+  The warnings "voltage is greater than specified by vmax" on the RSINK segments and RSF come from the first direct Newton attempt at the operating point, before ngspice goes on to gmin stepping, in both netlists. The kit's rppd card sets no vmax, so the model's default applies. At the converged point RSINK sits at 0.40 V and 0 V against its bulk and RSF at 1.33 V on both ends. With ``noopiter`` in a copy of the tt ``sparam`` deck no warning is printed and S11 and every data column agree within 5e-9. The extracted and schematic instances agree in terminal order, bulk, w, l and b. The schematic runs print the same warnings at slow_hot (42 warnings on 14 resistors), so they are not specific to the extraction. They are harmless and are left in the logs.
+
+Layout files
+  The layout was split into one file per block (``layout/elbal_cg.tcl``, ``elbal_cs.tcl``, ``elbal_fb.tcl``, ``elbal_casc.tcl``, ``elbal_bias.tcl``), a file of shared drawing procedures (``layout/procs.tcl``) and the top file ``layout/elbal.tcl``, which places and wires the blocks. Before any other change, a KLayout XOR of the GDS of the old and the new scripts, flattened from the top cell over every layer and datatype, was empty on all 32 layers, and the top cells had the same bounding box. Each planted fault patch was rewritten against the new files, and the XOR of the GDS of each old patch on the old tree and of each new patch on the new tree was empty too.
+
+Input node
+----------
+
+Before this stage the extracted core showed 1.93 pF at ``in`` at 860 MHz at tt, and S11 stood at -8.93 dB at fast_cold. On the schematic at tt (1.70 pF) the capacitance splits as follows, from ngspice runs of copies of the schematic netlist with the benches' source and load, in which CIN was made negligible, the drains of MCS were held at their DC level with their current fed from a source, or CF was returned to ``vss``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - At 860 MHz (pF)
+   * - Gate of MCS, through CIN
+     - 0.90
+   * - Miller term of MCS (``x`` follows the gate at about -2)
+     - 0.27
+   * - MF's current, which lags with the ``outp`` pole
+     - 0.16
+   * - MCG, the sink and MFd
+     - 0.37
+   * - Wiring and junctions of the drawn core
+     - 0.23
+
+Every part of the MCS share scales with gmCS, which the gain and the cancelling set, and the hv devices give no more transconductance per capacitance at this current. A higher RL or a higher current density would buy it back, but MA and MCG have 0.18 to 0.20 V of margin at slow_hot and 3.0 V, and this stage was to keep the margins of the gain at slow_hot (16.58 dB extracted), the noise figure and the gain and phase balance.
+
+What was built
+~~~~~~~~~~~~~~
+
+``dcg``, the source of MA, follows ``in`` with a gain of about 1.8 at 48 MHz and 1.6 to 1.7 at 860 MHz, lagging by about 20 deg there. A MIM capacitor CN2 (14 x 14 um, 0.30 pF) from ``dcg`` to ``in`` therefore looks like CN2 (1 - Adcg), about -0.18 pF, at ``in``. It takes its current from the CG path's own low-impedance node, so it adds no load on ``outp`` and needs no dummy on ``outn``. It loads ``dcg`` with about 0.12 pF, so CPHASE shrinks from 10 x 10 to 5 x 5 um and the two together keep the ``dcg`` time constant close to that of ``x``. The rest of the change trims the CS side and gives the gain back:
+
+- MCS fingers from 9 to 8.5 um (8 x 68 um), with the replica MCSR at four 8.5 um fingers, so the CS current stays 16 times the replica's;
+- MCG fingers from 8 to 8.5 um (3 x 68 um), which holds the gain balance against the narrower MCS;
+- MA fingers from 12.5 to 16 um (2 x 64 um), which lowers MA's gate-source voltage and gives MCG margin at slow_hot;
+- RLp, RLn, RBLD and the load row's dummies from 6.5 to 6.85 um (about 465 ohm), and RCAS from 57 to 52 kohm, which hold the gain at slow_hot with MA's margin where it was;
+- RCS from 5.3 to 15.6 kohm, so that its own noise and that of the CS replica stay off the MCS gate at 48 MHz (0.12 and 0.10 of F - 1 before, 0.04 and 0.09 after, ``noise_devices`` on the schematic at tt).
+
+CN2 closes a second positive loop (``in``, MCG, ``dcg``, CN2). The ``loop`` bench opens both loops, MF's and CN2's, and prints their return ratio; at 500 MHz it is 0.04 to 0.06, and its largest value, 0.13 at slow_hot, lies at 20 GHz, where ``dcg`` no longer follows ``in`` and CN2 only loads the node (``signoff sim`` of ``loop``, extracted core).
+
+Attempts
+~~~~~~~~
+
+Three other changes were simulated and not built. Their figures come from ngspice runs of modified copies of the schematic netlist with the benches' source and load, at the four corners of the locked limits, and IIP2 from the ``twotone`` deck and its post script at tt (tones at 300 and 500 MHz, difference product at 200 MHz). The reference is the schematic with only RCS changed. The imbalance is the nominal one, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - C at 860 MHz, worst (pF)
+     - Gin at 860 MHz (mS)
+     - S11, worst (dB)
+     - Gain, worst (dB)
+     - NF tt / worst (dB)
+     - Imbalance, worst (dB)
+     - IIP2 at tt (dBm)
+   * - Reference (RCS 15.6 kohm)
+     - 1.80
+     - 13.5 to 17.5
+     - -9.82
+     - 16.90
+     - 4.31 / 4.90
+     - 0.36
+     - 7.65
+   * - 1: MCS fingers 7.5 um, MCG 6.5 um, CPHASE 9 x 9 um, MF and MFd 2 um
+     - 1.51
+     - 12.4 to 16.5
+     - -10.99
+     - 16.36
+     - 4.30 / 4.89
+     - 0.45
+     - 8.31
+   * - 2: CN of 10 x 10 um from ``outp`` to ``in``, a dummy of 8.5 x 8.5 um from ``outn`` to ``vss``
+     - 1.57
+     - 11.5 to 15.7
+     - -9.93
+     - 15.85
+     - 4.21 / 4.83
+     - 0.87
+     - 7.32
+   * - 3: CN2 14 x 14 um, CPHASE 7 x 7 um, MCS fingers 8 um
+     - 1.48
+     - 12.4 to 16.8
+     - -11.20
+     - 16.51
+     - 4.26 / 4.85
+     - 0.59
+     - 8.21
+   * - Built: CN2 14 x 14 um, CPHASE 5 x 5 um, MCS and MCG fingers 8.5 um, MA 16 um, loads 6.85 um, RCAS 52 kohm
+     - 1.58
+     - 13.0 to 17.3
+     - -10.71
+     - 16.96
+     - 4.24 / 4.82
+     - 0.43
+     - 7.89
+
+Attempt 1 cuts the most capacitance from MCS but costs 0.54 dB of gain at slow_hot, and Gin falls below 13.3 mS. Attempt 2 is the plan's neutralization from ``outp``: its lag turns into 2 mS of negative conductance, and the load on both outputs costs 1 dB of gain. Attempt 3 costs 0.39 dB of gain at slow_hot. The built set keeps the gain and loses 0.07 dB of nominal balance at slow_hot, which the mismatch runs on the extracted core do not show (below). IIP2 moves with MCS's width and overdrive as D9 of the review says: +7.65 dBm for the reference, +7.89 dBm built, and +8.31 dBm for the narrowest MCS.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+On the extracted core (``signoff sim`` of ``sparam``, ``noise`` and ``balance`` at each corner, which the sign-off run repeats):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Built
+   * - C at 860 MHz, worst corner
+     - 1.9 to 2.0 pF (D2 of the review)
+     - EXT_C
+   * - Gin at 860 MHz, over the corners
+     - 13.5 to 17.5 mS (57 to 74 ohm, D2 of the review)
+     - EXT_G
+   * - S11, worst corner
+     - -8.93 dB (fast_cold)
+     - -9.63 dB (fast_cold)
+   * - Gain, least, worst corner
+     - 16.58 dB (slow_hot)
+     - 16.61 dB (slow_hot)
+   * - NF at tt
+     - 4.18 dB
+     - 4.09 dB
+   * - NF, worst corner
+     - 4.82 dB (slow_hot)
+     - 4.71 dB (slow_hot)
+   * - Gain imbalance, 30 samples
+     - 0.72 dB (fast_cold)
+     - 0.72 dB (fast_cold)
+   * - Phase error, 30 samples
+     - 3.17 deg (slow_hot)
+     - 1.30 deg (slow_cold)
+   * - IIP2 at 200 MHz, tt (``twotone``, 300 and 500 MHz)
+     - +7.8 dBm (D9 of the review)
+     - +7.97 dBm
+
+Both stretch rows stay missed after the three recorded attempts and the built change. S11 at the worst corner is -9.63 dB against -10 dB, and the core's own capacitance (1.82 pF at fast_cold) is far from the 1.3 pF that the plan allowed with the pad. About 45 fF of it is diffusion that the extraction counts twice (D3, below): without it S11 at fast_cold reads -9.80 dB. What holds the rest is the MCS share, which scales with the gain that may not fall. The noise figure at tt is 4.09 dB against 4 dB, highest at 860 MHz. Its shares there (extracted, ``noise_devices``) are MCS 0.44, the loads 0.38, MB and MBLD 0.30 and the sink 0.29 of F - 1 = 1.56. Each of them falls only with more gain or more drop, which 3.0 V does not leave: a noiseless sink alone would take the noise figure at 48 MHz from 4.22 to 3.56 dB (schematic, an ideal current source in its place), but its noise can only fall with more voltage across RSINK, and the sink keeps only 0.18 V above Vdsat at ss, 3.0 V, 85 C with bcs passives.
+
+Gain balance at the crossings
+-----------------------------
+
+The review of the drawn core found the nominal gain imbalance at 0.72 dB at ff, 3.0 V, 85 C with bcs passives, where one of 30 mismatch samples reached 0.95 dB (D1), and asked for 0.4 dB or less at every corner and crossing. That was not reached. On the schematic (nominal, ngspice runs of the built sizes with the benches' source and load) the imbalance runs from -0.43 dB at slow_hot (``outn`` stronger) to +0.58 dB at ff, 3.0 V, 85 C with bcs passives (``outp`` stronger). The spread of about 1 dB has three parts, measured on the core before this stage at ff, 3.0 V, 85 C:
+
+- The resistor corner. With wcs instead of bcs resistors the imbalance fell from +0.65 to +0.05 dB. Making RL 11% longer alone moved it by -0.10 dB, RINR (which sets the level of ``in`` and so MCG's body effect) by -0.08 dB, and the sink and replica resistors together by -0.09 dB.
+- Temperature. At ff and 3.6 V with wcs passives the imbalance is -0.22 dB at -40 C and +0.01 dB at 85 C (schematic, built sizes).
+- Headroom at 3.0 V and 85 C. At slow_hot MCG keeps 0.20 V and MA 0.18 V above Vdsat. Raising ``in`` by 0.1 V there took the imbalance from -0.30 to -0.91 dB.
+
+Four attempts were simulated on the built sizes with the loads at 6.7 um (nominal, the four corners and the eight crossings, worst value):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst nominal imbalance (dB)
+     - Worst phase error (deg)
+   * - None
+     - 0.60 (ff, 3.0 V, 85 C, bcs)
+     - 2.14
+   * - CPHASE 7 x 7 um
+     - 0.52 (slow_hot)
+     - 3.38
+   * - MCG fingers 8 um
+     - 0.59 (slow_hot)
+     - 2.13
+   * - RINR 11% longer (``in`` 0.08 V higher)
+     - 0.75 (slow_hot)
+     - 2.05
+   * - MB and MBLD at L = 0.7 um
+     - 0.62 (slow_hot)
+     - 4.54
+
+Each trim only moves the spread from one end to the other. ``balance`` with 30 mismatch samples at every crossing, on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner CROSSING``), gives:
+
+CROSSING_TABLE
+
+The gain_imbalance row (1 dB, the four corners of the locked limits) holds with 0.72 dB at worst (fast_cold). At the crossing ff, 3.0 V, 85 C with bcs passives the worst sample reaches 0.91 dB, so a larger mismatch draw there could exceed 1 dB. The nominal figure of 0.4 dB stays open in ``signoff/pending``.
+
+Input pad
+---------
+
+``elbal_pad`` is the bond pad and the ESD diodes that a tuner chip puts in front of ``in``. It is a leaf of its own (``xschem/elbal_pad.sch``, ``layout/elbal_pad.tcl``) and is not part of the core's layout. The pad is 84.2 x 84.2 um of TopMetal2 under an 80 x 80 um passivation opening. Two dantenna from ``vss`` to ``in`` and two dpantenna from ``in`` to ``vdd``, each 1.26 x 27.78 um as in the kit's I/O diode cells, sit 11.2 um from the opening, each pair in its own guard ring (ptap on ``vss``, ntap on ``vdd``). One via stack between the pairs joins them to a short TopMetal2 tab. The cell measures 84.2 x 100.7 um (8476 um2).
+
+``signoff run signoff/elbal_pad.toml`` finds no DRC error and an LVS match, and its one row, the capacitance at ``in`` at 860 MHz with ``in`` at 0.85 V (bench ``padcap``), reads 132.4, 133.3 and 131.0 fF at tt, slow_hot and fast_cold against 300 fF. On the schematic the diodes alone give 63.3 fF at tt. The extracted netlist (``signoff extract signoff/elbal_pad.toml elbal_pad``) adds 69.0 fF of wiring on ``in``: 53.6 fF to ``vss`` and 15.5 fF to ``vdd``, of which the pad alone is 33.4 fF and each generated diode's contact Metal1 about 6 fF. The conductance of about 0.2 mS at ``in`` comes from the series resistance in the kit's diode model, not from the layout.
+
+The ``pad`` bench puts the 75 ohm source, the 1 nF board capacitor, a bond wire (``lbond``, 1 nH, or 3 nH for the real part of Yin and the ring ratio), the extracted pad and the extracted core in series. Its rows are the project's own in ``signoff/elbal.toml``: S11 -8 dB, NF 5.5 dB, the least real part of Yin from 10 MHz to 20 GHz above 0, and the ring ratio 0.1 at 50, 75 and 100 ohm. The least real part always falls at 20 GHz, the top of the sweep, where the bond wire dominates: with 3 nH it is only 7 to 8 uS above zero, while at the bond wire's resonance (3.2 GHz with 1 nH) the real part peaks near 74 mS. Doubling and quadrupling the points per decade moved S11 and the least real part by less than 0.01% (tt, 1 and 3 nH).
 
 Behavioural model
 -----------------

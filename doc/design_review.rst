@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist. The drawn core had a review of its own (D1 to D9), whose repairs of this stage are covered below; D5 and D6 concern the model and stay with the next stage. The changed input node (CN2, the resized devices and the planted fault ``cn_x``) was read by one more reviewer who had no part in it and got only the specification and the changed plan (N1 to N6).
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,68 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The model bench could stop at a corner.
      - The CG leaf solves ``in`` with MF's current injected, which converges, and ``x`` is a crossing of two swept currents. The fit fails, and says so, if the passes do not settle within 0.5 mV in 12.
      - The ``model`` bench at every corner of the sign-off run.
+   * - D1
+     - At ff, 3.0 V, 85 C with bcs passives the extracted core's nominal gain imbalance was 0.72 dB, and one of 30 mismatch samples reached 0.95 dB.
+     - A larger draw fails gain_imbalance at that crossing.
+     - Not fixed. The nominal imbalance spreads over about 1 dB between slow_hot (``outn`` stronger) and the hot crossings with bcs passives (``outp`` stronger), driven by the resistor corner, temperature and the headroom of MCG and MA at 3.0 V. Four trims only moved the spread (design notes, gain balance at the crossings). The 0.4 dB target stays in ``signoff/pending``.
+     - ``balance`` with 30 samples at every crossing on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance``): worst sample 0.91 dB at ff, 3.0 V, 85 C, bcs. The gain_imbalance row holds with 0.72 dB at worst.
+   * - D2
+     - The input capacitance, 1.9 to 2.0 pF at 860 MHz on the extracted core, held S11 at -8.93 dB and every goal beyond the specification.
+     - The S11 stretch row, the pad and any bypass switch.
+     - CN2 from ``dcg`` to ``in`` with a smaller CPHASE, MCS and MCG fingers at 8.5 um, MA at 16 um, longer loads (design notes, input node). The extracted capacitance at 860 MHz fell to 1.82 pF at fast_cold and S11 to -9.63 dB; three other attempts are recorded. The S11 stretch row stays missed.
+     - ``sparam`` at every corner (prints the input conductance and capacitance at 860 MHz) and the ``pad`` bench, sign-off run.
+   * - D3
+     - MFd, one 2.5 um finger, carries a source of 73.8 um2 and 517 um on ``in`` in the extracted netlist.
+     - About 0.05 pF at ``in``.
+     - None in the layout. The diffusion is drawn once: Magic's netlist writer puts the whole diffusion of ``in`` on MFd's merged drain and source terminal, while every other device keeps its own area, so the extraction counts it twice. The extracted S11 and capacitance at ``in`` are pessimistic by about 45 fF.
+     - A KLayout count of the diffusion on ``in`` against the extracted areas, and ``sparam`` at fast_cold on a copy of the extracted netlist with MFd's own strip (-9.80 against -9.63 dB).
+   * - D4
+     - The extracted noise figure reads 0.11 to 0.22 dB below the schematic's.
+     - A figure that moves the wrong way.
+     - None. The extracted netlist holds each finger as its own instance, and the kit's hv model gives each instance its own gate resistance and substrate network, so these resistances stand eight times more in parallel than in the schematic. The extracted noise figure is optimistic by that much.
+     - ``noise_devices`` on both netlists at tt and slow_hot, with the extracted devices grouped by their nets: MCS accounts for 0.09 of the 0.09 to 0.14 difference in F - 1, MB and MBLD for 0.03.
+   * - D7
+     - ``make`` and ``.ci/run`` failed where ``python3`` is the distribution's own, which refuses pip.
+     - The set-up fails on a fresh machine.
+     - The pinned packages go into a virtual environment under ``build/venv``, every post script and the tests run with it, and ``.ci/run`` installs ``python3-venv`` where venv or ensurepip is missing.
+     - ``.ci/run`` on a clean clone with an empty HOME and a PATH that finds only the distribution's Python.
+   * - D8
+     - r3_cmc "greater than vmax" warnings on RSINK and RSF in the extracted runs only.
+     - Unknown until read.
+     - None needed. They come from ngspice's first direct Newton attempt at the operating point, before gmin stepping, and the kit's rppd card sets no vmax. The converged voltages are normal, the instances agree with the schematic's, and the schematic runs print them too at slow_hot.
+     - A copy of the tt ``sparam`` deck with ``noopiter``: no warning and the same data within 5e-9.
+   * - D9
+     - The in-band IIP2 is set by MCS's second-order current, which the cancelling does not remove, and the datasheet gave another cause.
+     - A wrong statement to the user.
+     - The datasheet states the cause. IIP2 is recorded for every attempt that changed MCS (design notes, input node).
+     - ``twotone`` with tones at 300 and 500 MHz at tt: +7.65 to +8.31 dBm over the attempts on the schematic, +7.97 dBm on the built core, extracted.
+   * - N1
+     - With the larger RCS (tau about 290 ns at wcs passives) the CS branch settles last after power-up. A settling check on ``in`` and I(RLp) alone, with the tone at 2 us, would pass a drifting I(RLn).
+     - Would blind the function and power rows.
+     - None needed in the benches. ``tran`` starts its tone at 3 us and prints no figure unless ``in`` and the drops across all three loads have settled.
+     - ``tran`` at every corner of the sign-off run (irln_over_irlp and irbld_over_irlp printed). ``tests/test_measure_tran.py`` refuses a drifting I(RLn).
+   * - N2
+     - The changed plan's Gin of 13.1 to 17.3 mS misses its own 13.3 to 17.5 mS budget, and CN2's lag takes about 0.9 mS more at 860 MHz than the plan said.
+     - Moves the pin's capacitance limit from 1.65 to 1.63 pF.
+     - ``sparam`` prints Gin and C at 860 MHz, and the design notes give the extracted range.
+     - ``sparam`` at every corner of the sign-off run: EXT_G_ROW.
+   * - N3
+     - The section's targets (1.3 pF for the core, NF 4.0 dB at tt) are missed by its own projections, and a 0.3 pF pad would leave the pad row at -8.1 dB.
+     - Stretch rows, and the pad row's margin.
+     - The stretch rows are recorded as missed with three attempts and their best figures (design notes, input node). The drawn pad with its diodes is 0.13 pF.
+     - ``signoff run signoff/elbal_pad.toml`` (pad_cap) and the ``pad`` bench.
+   * - N4
+     - The loop budget of MF and any neutralization together had no bench, since the ``loop`` bench opened only MF's loop, and the ring ratio was run with 1 nH only.
+     - The budget is unverified.
+     - The ``loop`` bench removes CF and CN2 together for its open case and also prints MF's loop alone. The pad bench's ring ratio runs with 1 and 3 nH at 50, 75 and 100 ohm.
+     - ``loop`` at every corner and source (mf_loop_gain row) and ``pad`` (pad_ring and pad_re_yin rows), sign-off run.
+   * - N5
+     - A planted fault that moves CN2 onto ``x`` in the schematic only would leave the extraction unchanged, and no leaf holds both ``dcg`` and ``x``.
+     - The fault could not be caught, or LVS would fail.
+     - CN2 is in the CG leaf and its block's layout file. The fault ``cn_x`` moves CN2 to the top level between ``in`` and ``x`` and draws it on the CS side on the x strap of MCS, so LVS still matches.
+     - The planted fault ``cn_x`` (fails spec:s11): S11 -7.05 dB at tt on the patched extracted core (``signoff sim`` of ``sparam``).
+   * - N6
+     - MA keeps 0.18 V above Vdsat at slow_hot, while ``dcg`` swings with ``outp`` and eats into it at large signals.
+     - Could cut the input compression point.
+     - None. The transient compression runs at every corner find no such limit.
+     - ``p1db`` at every corner of the sign-off run: EXT_P1DB_ROW. MA's margin during the step is not printed.

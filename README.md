@@ -1,8 +1,8 @@
 # Elbal
 
-Elbal is a wideband noise-cancelling balun LNA for the terrestrial and cable tuner of a digital television receiver. It takes a single-ended 75 ohm antenna input, AC-coupled on the board, and gives a balanced differential output from 48 to 860 MHz into the switch pair of a passive mixer. It has no inductor. It is built in IHP SG13G2 with sg13_hv MOS on a 3.0 to 3.6 V supply, over -40 to 85 C, and it is untrimmed. The core is drawn in Magic and measures 347 x 438 um.
+Elbal is a wideband noise-cancelling balun LNA for the terrestrial and cable tuner of a digital television receiver. It takes a single-ended 75 ohm antenna input, AC-coupled on the board, and gives a balanced differential output from 48 to 860 MHz into the switch pair of a passive mixer. It has no inductor. It is built in IHP SG13G2 with sg13_hv MOS on a 3.0 to 3.6 V supply, over -40 to 85 C, and it is untrimmed. The core is drawn in Magic and measures 347 x 442 um. A bond pad with ESD diodes, drawn as a cell of its own, can be placed in front of `in`.
 
-A common-gate device (MCG) matches the input and drives `outp`. A common-source stage (MCS) senses the same input through CIN and drives `outn`, so the channel noise of MCG appears in common mode at the outputs and cancels. MCS carries twice the current of MCG. Half of it leaves through the bleeding transistor MBLD into its own resistor RBLD, so both output branches carry 1.9 mA and the loads RLp and RLn are equal rppd resistors. The positive-feedback source follower MF, driven from `outp` through CF, lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. A dummy MFd copies the gate load of MF onto `outn`.
+A common-gate device (MCG) matches the input and drives `outp`. A common-source stage (MCS) senses the same input through CIN and drives `outn`, so the channel noise of MCG appears in common mode at the outputs and cancels. MCS carries twice the current of MCG. Half of it leaves through the bleeding transistor MBLD into its own resistor RBLD, so both output branches carry 1.9 mA and the loads RLp and RLn are equal rppd resistors. The positive-feedback source follower MF, driven from `outp` through CF, lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. A dummy MFd copies the gate load of MF onto `outn`. The capacitor CN2 from `dcg`, the source of the cascode MA, back to `in` cancels part of the input capacitance, because `dcg` follows `in` with a gain of about 1.7. It also sets the time constant at `dcg`, together with the small CPHASE, so that both outputs keep the same phase.
 
 The bias block derives every gate voltage from the 100 uA reference through replicas of the signal devices. A copy of one sink finger feeds the PMOS mirror, so the mirror follows the sink current. The mirror feeds a replica of MCG (which sets `vg_cg` and so the level of `in`), a replica of MF, and a stacked replica of MB over MCS, which sets both `vg_cs` and the cascode gate `vb_casn` of MB and MBLD. MCS then sees its replica's gate, drain and bulk voltages, so the two branch currents agree within 1% at every corner.
 
@@ -23,7 +23,7 @@ The bias block derives every gate voltage from the 100 uA reference through repl
 
 | Port | Direction | Function |
 |---|---|---|
-| `in` | input | antenna input, 75 ohm, AC-coupled on the board, DC level 0.76 to 0.98 V over the corners and crossings (`make notes`, `make crossings`, schematic) |
+| `in` | input | antenna input, 75 ohm, AC-coupled on the board, DC level 0.76 to 0.99 V over the corners and crossings (`make notes`, `make crossings`, schematic) |
 | `outp`, `outn` | output | differential output into the mixer's switch pair (0.25 pF per side, 2 kohm differential) |
 | `iref` | input | 100 uA reference current into the bias block; the pin sits at 2.2 to 2.6 V over the corners and crossings (`make notes`, `make crossings`, schematic), so the source needs 0.4 V below `vdd` at 3.0 V |
 | `vdd` | supply | 3.0 to 3.6 V |
@@ -48,7 +48,12 @@ The table comes from `signoff run signoff/elbal.toml` (the run of `make test`), 
 | Model gain error | 500 MHz, model against the transistors | 0.10 | 0.12 | 0.13 | dB | 0.5 dB max |
 <!-- end of results -->
 
-The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at the worst corner above -10 dB (`signoff/pending`). Schematic figures of the same benches are in the design notes.
+The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at the worst corner above -10 dB (`signoff/pending`, with three recorded attempts in the design notes). Schematic figures of the same benches are in the design notes.
+
+The same run holds the rows of the project's own, which are not in the locked limits: the core behind the drawn pad, its ESD diodes and a bond wire (bench `pad`), and the return ratio of the two positive loops at `in` (bench `loop`).
+
+<!-- own rows: written by doc/results.py, do not edit by hand -->
+<!-- end of own rows -->
 
 ![Gain, S11 and noise figure at the four corners](doc/elbal_ac.png)
 
@@ -70,33 +75,35 @@ The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at th
 
 ![The drawn core](doc/elbal_layout.png)
 
-`layout/elbal.tcl` draws the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 438.0 um (152,100 um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. One ptap ring surrounds the core on `vss`.
+`layout/elbal.tcl` and the block files beside it draw the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 441.5 um (AREA_CORE um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. CPHASE and CN2 stand on the CG side, beside the `in` lead. One ptap ring surrounds the core on `vss`.
 
-`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.58 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 438.7 ohm, and the wiring on `outp` and `outn` is 37.4 and 37.0 fF (design notes).
+`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (GAIN_DRAWN dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes).
+
+`elbal_pad` is the input pad: 84 x 84 um of TopMetal2 under an 80 um passivation opening, with two dantenna from `vss` to `in` and two dpantenna from `in` to `vdd` at the sizes of the kit's I/O diode cells, each pair in its guard ring (`xschem/elbal_pad.sch`, `layout/elbal_pad.tcl`, `make pad`). It is not part of the core's layout. `signoff/elbal_pad.toml` checks it alone: zero DRC errors, an LVS match, and its capacitance at `in` at 860 MHz (bench `padcap`, 131 to 133 fF against 300 fF).
 
 ## From 90 nm at 2.2 V to SG13G2
 
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
-- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 576 um wide and MCG 192 um, and the input looks like 1.70 pF at 860 MHz on the schematic and 1.93 pF extracted (tt, from the `sparam` data of `make run SIM_ARGS=--schematic` and of the sign-off run). The S11 stretch row is missed for this reason.
+- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 204 um, and the input looks like 1.48 pF at 860 MHz on the schematic and C_EXT_TT pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
 - The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
 - N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
 - The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
 - MF is 2.5 um, half the first cut's, because its current lags with the output pole and looks like capacitance at `in`.
-- The phase of the two paths is matched by CPHASE, 0.17 pF at the drain of MCG, and a dummy MFd gives `outn` the gate load that MF puts on `outp`.
+- The phase of the two paths is matched by the load on the drain of MCG, CN2 (0.30 pF to `in`) and CPHASE (0.04 pF to `vss`), and a dummy MFd gives `outn` the gate load that MF puts on `outp`. The paper has neither.
 - Every bias voltage comes from a replica of its signal device fed from `iref`. The paper gives no bias circuit.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module in `$PYTHON_EXE`, OpenVAF, GNU make, Python 3, and the `signoff` command on the PATH. The make targets install the pinned Python packages of `requirements.txt` where they are missing.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module in `$PYTHON_EXE`, OpenVAF, GNU make, Python 3, and the `signoff` command on the PATH. The make targets create a virtual environment in `build/venv` with the pinned Python packages of `requirements.txt` (and `doc/requirements.txt` for the plots), so the distribution's own Python is never changed. The post scripts of the benches run with `build/venv/bin/python3`. On a Debian machine `python3-venv` is needed, which `.ci/run` installs where it is missing.
 
 ```
-make          # netlist the xschem leaves, draw the core and compile the model into build/
+make          # netlist the xschem leaves, draw the core and the pad, compile the model into build/
 make run      # each bench at the typical corner on the extracted core, then one table of results
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make run SIM_ARGS=--schematic` runs every corner on the schematic instead. `make notes` prints the operating point, the headroom and the noise shares by device for the design notes, and `make crossings` runs the shortest benches at the crossings of the specification's ranges (both on the schematic, outside CI). `make plots`, `python3 doc/results.py` and `make layout-png` redraw the pictures and the results tables from the last `make test`. `make records` writes the linearity records, and `make touchstone` writes one three-port Touchstone file (`in`, `outp`, `outn`, 75 ohm) of the extracted core per corner into `build/touchstone/`, both outside CI. `.ci/run` checks the tools and runs `make test` on a clean tree.
+`make run SIM_ARGS=--schematic` runs every corner on the schematic instead. `make notes` prints the operating point, the headroom and the noise shares by device for the design notes, and `make crossings` runs the shortest benches at the crossings of the specification's ranges (both on the schematic, outside CI). `make plots`, `build/venv/bin/python3 doc/results.py` and `make layout-png` redraw the pictures and the results tables from the last `make test`. `make records` writes the linearity records, and `make touchstone` writes one three-port Touchstone file (`in`, `outp`, `outn`, 75 ohm) of the extracted core per corner into `build/touchstone/`, both outside CI. `.ci/run` checks the tools and runs `make test` on a clean tree.
 
 The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.spice` is SPICE. The layout is drawn by `layout/elbal.tcl`, which sources the shared drawing procedures in `layout/procs.tcl` and one file per leaf (`layout/elbal_cg.tcl`, `elbal_cs.tcl`, `elbal_fb.tcl`, `elbal_casc.tcl` and `elbal_bias.tcl`), then places the blocks and draws the wiring between them, the substrate ring and the port labels. A new block gets a file of its own, which you source from `layout/elbal.tcl` and add to `LAYOUT_SCRIPTS` in `mk/layout.mk`. The benches are plain ngspice decks in `benches/`, and the Python in `measure/` turns their output into figures.
 
@@ -117,9 +124,9 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, on the netlist extracted from the drawn core, and holds each figure to the specification. `signoff/elbal_layout.toml` adds the DRC, LVS and gain of the drawn core alone. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
+`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner of `signoff/elbal.limits.toml`, a copy of the locked limits, on the netlist extracted from the drawn core, and holds each figure to the specification. `signoff/elbal_layout.toml` adds the DRC, LVS and gain of the drawn core alone, and `signoff/elbal_pad.toml` the DRC, LVS and capacitance of the pad. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN, and `.ci/run` prints that list.
 
-The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout scripts together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
+The planted faults in `tests/faults/` are run by `make test` on the extracted layout. Each patches the schematic and the layout scripts together, so the extraction changes with it. `mbld_ratio` draws MBLD twice as wide as MB, and gain_imbalance catches it. `outp_route` gives `outp` about 1 mm more Metal2 than `outn`, and phase_imbalance catches it. `bias_swap` swaps `vg_cg` and `vg_cs` at the top level, and model_gain catches it, because the model is fitted from the unchanged leaves. `cn_x` returns CN2 from `x`, the CS path's mirror of `dcg`, as a capacitor drawn on the wrong side of the axis would be. `x` follows `in` inverted, so CN2 then adds about three times its own value at `in`, and s11 catches it. The specification asks for a planted fault in any logic. Elbal has no logic, so no logic fault is planted. The stability row has two planted cases, and both stay stable, so both are listed misses. The case of the design review (MF fifteen times wider) takes MF's current from the sink and the loop gain falls, and the case with the sink cut to feed MF still keeps the loop gain under 1.
 
 The row mf_loop_gain is the project's own and is not in the locked limits. It holds the return ratio of the two positive loops at `in`, MF and the neutralization by CN2, opened together, to 0.5 or less at every corner for a source of 50, 75 and 100 ohm. The `loop` bench (`measure/loopgain.py`) runs the source and load of `sparam` three times, on the netlist as it is, on a copy without CF, and on a copy without CF and CN2. The extracted devices are renumbered, so both capacitors are found by their terminals, and the bench fails unless there is exactly one of each. CF is the MIM from `outp` to the gate of the NMOS between `vdd` and `in`. CN2 is the MIM from `in` to the drain of MCG, the NMOS with a diffusion on `in` and its gate on `vg_cg`. Without CF the gate of MF is held by RF, and without CN2 nothing couples `dcg` back to `in`. The difference of the input admittances at `in` with and without the capacitors is the feedback part, and the return ratio is minus that difference over the sum of the source admittance (the source resistance behind 1 nF) and the open-loop admittance. It is positive where the feedback lowers the input conductance. loop_gain_max is taken with both capacitors out, and mf_loop_gain_max with CF alone out, so you can see how much of the return ratio is MF's. Note that the whole current of CN2 is taken out with it, so CN2 counts as a load where `dcg` no longer follows `in`, and the peak of loop_gain_max can sit at 20 GHz for that reason.
 
