@@ -8,7 +8,7 @@ Features
 
 - Single-ended 75 ohm input, balanced differential output, 48 to 860 MHz
 - Noise cancelling: common-gate input stage, common-source stage on the same input
-- No inductor, core area 0.152 mm2 (347 x 438 um) with bias and decoupling
+- No inductor, core area 0.153 mm2 (347 x 442 um) with bias and decoupling
 - Differential gain 16.6 dB or more into the mixer load, noise figure 4.8 dB or less, S11 -8.9 dB or less at every corner
 - Gain imbalance under 0.72 dB and phase error under 3.2 degrees at 860 MHz with mismatch
 - Input 1 dB compression point -3.9 dBm or more at 500 MHz
@@ -30,12 +30,13 @@ Block diagram
         MA          │    MB               MBLD           MF drain
          │ dcg      │     │ x ─────────────┘               │
         MCG  CPHASE │    MCS ── gate: in via CIN, vg_cs via RCS
+         │  CN2: dcg to in
          │          │     │                                │
    in ───┼──────────┼─────┼──────────────────────────── MF source
        MSINK        │    vss     MA gate: vb_cas, MB and MBLD gates: vb_casn
        RSINK        └── MF gate (bias vg_f via RF)   MCG gate: vg_cg
 
-The common-gate device MCG sets the input conductance and drives ``outp`` through the cascode MA. The common-source device MCS senses the same input through CIN and drives ``outn`` through MB. The channel noise of MCG reaches both outputs in phase and cancels in the differential output, while the signal arrives in antiphase and adds. MCS carries twice the current of MCG, and the bleeding device MBLD takes half of it into its own resistor RBLD, so both loads carry 1.9 mA and RLp, RLn and RBLD are identical. The source follower MF, driven from ``outp`` through CF, feeds part of the output back to the input and lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. MFd and CFd give ``outn`` the same load. A bias block derives every gate voltage from the reference current through replicas of the signal devices.
+The common-gate device MCG sets the input conductance and drives ``outp`` through the cascode MA. The common-source device MCS senses the same input through CIN and drives ``outn`` through MB. The channel noise of MCG reaches both outputs in phase and cancels in the differential output, while the signal arrives in antiphase and adds. MCS carries twice the current of MCG, and the bleeding device MBLD takes half of it into its own resistor RBLD, so both loads carry 1.9 mA and RLp, RLn and RBLD are identical. The source follower MF, driven from ``outp`` through CF, feeds part of the output back to the input and lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. MFd and CFd give ``outn`` the same load. CN2, from the source of MA back to ``in``, cancels part of the input capacitance, because that node follows ``in`` with a gain of about 1.7, and with CPHASE it sets the phase of ``outp`` against ``outn``. A bias block derives every gate voltage from the reference current through replicas of the signal devices.
 
 Pins
 ----
@@ -49,13 +50,13 @@ Pins
      - Description
    * - ``in``
      - input
-     - RF input, 75 ohm. The pin sits at 0.76 to 0.98 V DC and must be AC-coupled.
+     - RF input, 75 ohm. The pin sits at 0.76 to 0.99 V DC and must be AC-coupled.
    * - ``outp``
      - output
-     - Non-inverting output, DC level about ``vdd`` - 0.85 V.
+     - Non-inverting output, DC level about ``vdd`` - 0.9 V.
    * - ``outn``
      - output
-     - Inverting output, DC level about ``vdd`` - 0.85 V.
+     - Inverting output, DC level about ``vdd`` - 0.9 V.
    * - ``iref``
      - input
      - Reference current, 100 uA into the pin. The pin sits at 2.2 to 2.6 V.
@@ -135,7 +136,7 @@ Two-tone intermodulation is recorded with the model at every corner by ``make re
      - 7.7
      - 5.2
 
-Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model. They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2, and its figures are conservative at these checks. IIP2 is modest, mostly because the two outputs come from different devices, so their second-order currents do not cancel in the differential output.
+Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model (``make records``). They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2, and its figures are conservative at these checks. The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz would read about +26 dBm instead of +8 dBm. A wider MCS at a lower overdrive would raise IIP2, at the cost of input capacitance. With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
 
 Typical curves
 --------------
@@ -165,7 +166,7 @@ Layout
 
 .. figure:: elbal_layout.png
 
-   The drawn core, 347.2 x 438.0 um (152,100 um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
+   The drawn core, 347.2 x 441.5 um (AREA_CORE um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
 
 The core has its ports labelled on metal at the top cell: ``in``, ``outp``, ``outn``, ``iref``, ``vdd`` and ``vss``. One ptap ring on ``vss`` surrounds it. The bias decoupling capacitors are inside the core, so no external decoupling is needed beyond that of the supply.
 
@@ -173,7 +174,7 @@ Application notes
 -----------------
 
 AC coupling
-  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.98 V over the corners, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor charges through the source and the input resistance (1 nF and about 150 ohm) in about 150 ns, and with the supply ramped from 0 V in 100 ns, the power-up bench of the sign-off run finds ``in`` and the three load currents settled over the 200 ns before 3 us at every corner.
+  ``in`` sets its own DC level through the bias of MCG, at 0.76 to 0.99 V over the corners and crossings, so the antenna must be AC-coupled. A 1 nF capacitor adds 3.3 ohm in series at 48 MHz, which S11 and the noise figure at the band's low edge include. A smaller capacitor raises the noise figure and S11 at 48 MHz. The coupling capacitor charges through the source and the input resistance (1 nF and about 150 ohm) in about 150 ns, and with the supply ramped from 0 V in 100 ns, the power-up bench of the sign-off run finds ``in`` and the three load currents settled over the 200 ns before 3 us at every corner.
 
 Mixer load and gain
   The differential gain is set by the transconductance of the two paths into the load resistors in parallel with half the differential load, and the output pole by the capacitance at each output. The figures of this datasheet assume 0.25 pF per side and 2 kohm differential. The model fitted at tt gives these gains for other loads, on the same source:
@@ -209,7 +210,13 @@ Mixer load and gain
   These come from the tt card of the model bench (``signoff sim signoff/elbal.toml model --corner tt``), run by hand with the load changed. They are model figures and were not checked on the transistors. A heavier capacitive load costs gain at the top of the band, and the balance between the outputs holds only while both sides see the same load.
 
 Stability for 50 to 100 ohm sources
-  The feedback through MF is positive, and its loop gain grows with the source impedance. The sign-off run drives the input with a short pulse through 50, 75 and 100 ohm at every corner and compares the late ring-down with the early response. The largest ratio is 0.0037 against the limit of 0.1 (extracted core), so the loop is well damped for every source in that range. Sources above 100 ohm were not simulated.
+  The feedback through MF is positive, and its loop gain grows with the source impedance. The sign-off run drives the input with a short pulse through 50, 75 and 100 ohm at every corner and compares the late ring-down with the early response. The largest ratio is RING_MAX against the limit of 0.1 (extracted core), so the loop is well damped for every source in that range. The ``loop`` bench opens MF's loop and that of CN2 together and finds a return ratio of LOOP_MAX at most from 10 MHz to 20 GHz. Sources above 100 ohm were not simulated.
+
+Input pad and bond wire
+  A tuner chip puts a bond pad and ESD diodes at the antenna pin. ``elbal_pad`` is such a pad, drawn as a cell of its own: 84 x 84 um of TopMetal2 under an 80 um passivation opening, two dantenna from ``vss`` to ``in`` and two dpantenna from ``in`` to ``vdd``, each 1.26 x 27.78 um as in the kit's I/O diode cells, in guard rings. It adds 131 to 133 fF at ``in`` at 860 MHz over the corners (``padcap`` bench of ``signoff run signoff/elbal_pad.toml``, extracted). The ``pad`` bench of the sign-off run puts the board capacitor, a bond wire of 1 nH (3 nH where the table says so), the extracted pad and the extracted core in series behind the 75 ohm source. S11 and the noise figure are taken on the board side of the bond wire. The bond wire tunes out part of the input capacitance, so S11 behind the pad is no worse than at the core's own pin. The real part of the input admittance stays positive up to 20 GHz with 1 and 3 nH, so no package resonance can meet a negative resistance. These rows are the project's own and are not in the specification:
+
+  .. include:: results_own.rst
+
 
 Using the model
 ---------------
@@ -231,4 +238,4 @@ In your netlist, load the compiled model before the circuit is read and instance
    ...
    .endc
 
-Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors (``model`` bench of the sign-off run), the model's gain is within 0.13 dB at 500 MHz and within 0.17 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.25 dB high. Its S11 at 860 MHz is 0.5 to 0.8 dB better than the transistors' and its phase error differs by up to 1.3 degrees, so take the input match and the phase balance from the characteristics above. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.
+Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors (``model`` bench of the sign-off run), the model's gain is within MODEL_ERR dB at 500 MHz and within 0.1 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.3 dB high. Its S11 at 860 MHz reads 0.25 to 0.45 dB worse than the transistors' and its phase error differs by up to 0.9 degrees. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.

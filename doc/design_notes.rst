@@ -252,13 +252,13 @@ The bias network adds 0.09 at 48 MHz, where the noise of the CS replica reaches 
 Drawn core
 ----------
 
-The core is drawn by ``layout/elbal.tcl`` and measures 347 x 438 um (0.152 mm2). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of 35 unit fingers and five dummies, and the RN1 units in one row with a dummy at each end. Above a routing channel, the two CIN plates stand on either side of the axis between ``outp`` and ``outn``. MCG, the sink and RSINK sit on the left, MCS on the right, and the cascode row (MA, MBLD, MA, MB, MBLD, MB) and the load row (dummy, RLp, RBLD, RLn, dummy) run across the axis at the top. CF with MF and CFd with MFd stand at equal distances on either side. One ptap ring surrounds the core on ``vss``.
+The core is drawn by ``layout/elbal.tcl`` and one layout file per block, and measures 347 x 442 um (0.153 mm2). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of 35 unit fingers and five dummies, and the RN1 units in one row with a dummy at each end. Above a routing channel, the two CIN plates stand on either side of the axis between ``outp`` and ``outn``. MCG, the sink and RSINK sit on the left, MCS on the right, and the cascode row (MA, MBLD, MA, MB, MBLD, MB) and the load row (dummy, RLp, RBLD, RLn, dummy) run across the axis at the top. CF with MF and CFd with MFd stand at equal distances on either side. CPHASE and, above it, CN2 stand on the CG side beside the ``in`` lead, with CN2's top plate on the lead and its bottom plate on the ``dcg`` riser. One ptap ring surrounds the core on ``vss``.
 
 ``signoff run signoff/elbal_layout.toml`` finds no DRC error in the kit's deck and an LVS match. LVS does not compare resistor bodies or wire capacitance, so these were read from the extracted netlist (``signoff extract signoff/elbal_layout.toml elbal``):
 
-- RLp, RLn and RBLD extract as the same rppd, w = 4 um and l = 6.5 um, which is 438.7 ohm at tt and 27 C. The two dummies are shorted to ``vss``.
-- ``outp`` carries 37.4 fF of wiring and ``outn`` 37.0 fF, which agree within 0.9%.
-- ``in`` carries 159 fF, most of it inside MSINK and MCG (47 fF to the sink's source, 44 fF to ``vss``, 31 fF to ``dcg``).
+- RLp, RLn and RBLD extract as the same rppd, w = 4 um and l = 6.85 um, which is 461.4 ohm at tt and 27 C. The two dummies are shorted to ``vss``.
+- ``outp`` carries 44.4 fF of wiring and ``outn`` 37.1 fF. They agreed within 0.9% before MA's fingers grew from 12.5 to 16 um, which added coupling from ``outp`` to ``dcg`` (16.0 fF, against 10.6 fF from ``outn`` to ``x``). The phase balance absorbs it (1.3 deg at worst with mismatch).
+- ``in`` carries 166 fF, most of it inside MSINK and MCG (47 fF to the sink's source, 47 fF to ``vss``, 35 fF to ``dcg``).
 
 The layout costs each row a little. The schematic figures below come from ``make run SIM_ARGS=--schematic``, the same benches on the xschem netlists with no wiring, and the extracted ones from the sign-off run (``make test``), both at the worst of the four corners:
 
@@ -269,34 +269,34 @@ The layout costs each row a little. The schematic figures below come from ``make
      - Schematic
      - Extracted
    * - Transient gain at 500 MHz
-     - 17.65 dB (slow_hot)
-     - 17.58 dB (slow_hot)
+     - 17.90 dB (slow_hot)
+     - {function}
    * - Differential gain, 48 to 860 MHz
-     - 16.85 dB (slow_hot)
-     - 16.58 dB (slow_hot)
+     - 16.90 dB (slow_hot)
+     - {gain}
    * - Noise figure, 48 to 860 MHz
-     - 4.93 dB (slow_hot)
      - 4.82 dB (slow_hot)
+     - {nf}
    * - S11, 48 to 860 MHz
-     - -9.70 dB (fast_cold)
-     - -8.93 dB (fast_cold)
+     - -10.59 dB (fast_cold)
+     - {s11}
    * - Gain imbalance, 30 samples
-     - 0.68 dB (fast_cold)
-     - 0.72 dB (fast_cold)
+     - 0.77 dB (fast_cold)
+     - {gain_imbalance}
    * - Phase error, 30 samples
-     - 2.95 deg (slow_hot)
-     - 3.17 deg (slow_hot)
+     - 1.35 deg (slow_cold)
+     - {phase_imbalance}
    * - Input 1 dB compression
-     - -4.0 dBm (slow_cold)
-     - -3.9 dBm (slow_cold)
+     - -4.4 dBm (slow_cold)
+     - {ip1db}
    * - Supply power (tt)
-     - 20.95 mW
-     - 20.96 mW
+     - 20.94 mW
+     - {power}
    * - Ring ratio
-     - 0.0035 (fast_cold)
-     - 0.0037 (fast_cold)
+     - 0.0029 (fast_cold)
+     - {stability}
 
-The 159 fF at ``in`` is what the layout costs S11: -9.70 dB on the schematic and -8.93 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.82 against 4.93 dB at slow_hot). The extracted netlist holds each finger as a device of its own (MCS as 64 devices of 9 um), and the kit's model gives each instance its own gate and substrate network. This is the likely cause, but it was not separated further.
+The 166 fF of wiring at ``in`` and the diffusion that the extraction counts twice (D3, below) are what the layout costs S11: -10.59 dB on the schematic and {s11_fc} dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic ({nf_sh} against 4.82 dB at slow_hot), which D4 below explains.
 
 Findings on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
