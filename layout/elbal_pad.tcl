@@ -1,5 +1,8 @@
 # Elbal input pad and ESD diodes
 
+# Load the shared drawing procedures
+source [file join [file dirname [file normalize [info script]]] procs.tcl]
+
 file mkdir build/layout build/gds
 cd build/layout
 
@@ -21,26 +24,6 @@ set diode_size {w 27.78 l 1.26}
 set row_y -55.0
 set block_x 16.71
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {cell instance x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-    identify $instance
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# Draw one diode in its own ring with the kit's generator
 proc diode {kind cell parameters} {
     set parameters [dict merge [sg13g2::${kind}_defaults] $parameters]
     set parameters [sg13g2::${kind}_check $parameters]
