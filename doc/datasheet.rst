@@ -9,15 +9,15 @@ Features
 - Single-ended 75 ohm input, balanced differential output, 48 to 860 MHz
 - Noise cancelling: common-gate input stage, common-source stage on the same input
 - No inductor, core area 0.153 mm2 (347 x 442 um) with bias and decoupling
-- Differential gain 16.6 dB or more into the mixer load, noise figure 4.8 dB or less, S11 -8.9 dB or less at every corner
-- Gain imbalance under 0.72 dB and phase error under 3.2 degrees at 860 MHz with mismatch
-- Input 1 dB compression point -3.9 dBm or more at 500 MHz
+- Differential gain 16.6 dB or more into the mixer load, noise figure 4.7 dB or less, S11 -9.6 dB or less at every corner
+- Gain imbalance under 0.72 dB and phase error under 1.4 degrees at 860 MHz with mismatch
+- Input 1 dB compression point -4.3 dBm or more at 500 MHz
 - 21 mW from 3.3 V, including the 100 uA reference
 - Stable for any source from 50 to 100 ohm
-- IIP3 above 5 dBm across the band in the model, which reads low against the transistors at each check
+- IIP3 of 9.3 dBm with tones at 300 and 500 MHz (transistors, tt), IIP2 of 8.0 dBm at 200 MHz
 - Verilog-A model fitted per corner, for system simulation
 
-The figures of this list come from the sign-off run on the extracted core, in the table below, and the IIP3 from the records of the model.
+The figures of this list come from the sign-off run on the extracted core, in the table below, and the linearity from a two-tone run of the extracted transistors.
 
 Block diagram
 -------------
@@ -112,31 +112,33 @@ Linearity
 
 Two-tone intermodulation is recorded with the model at every corner by ``make records``, with two tones 1 MHz apart at seven frequencies across the band and one pair at 300 and 500 MHz, each tone at -25 dBm available from the 75 ohm source. The products are taken on the differential output. With tones 1 MHz apart, the sum product falls at twice the tone frequency and the difference product at 1 MHz, and with the pair at 300 and 500 MHz both fall in the band (800 and 200 MHz). The whole table is ``doc/records.csv``.
 
-.. list-table:: Model at 500 MHz, tones 1 MHz apart
+.. list-table:: Model, tones at 300 and 500 MHz
    :header-rows: 1
 
    * - Corner
      - IIP3 (dBm)
-     - IIP2, sum (dBm)
-     - IIP2, difference (dBm)
+     - IIP2 at 800 MHz (dBm)
+     - IIP2 at 200 MHz (dBm)
    * - tt
-     - 6.5
-     - 9.5
-     - 5.9
+     - 8.5
+     - 9.6
+     - 7.6
    * - slow_hot
-     - 7.0
-     - 10.8
-     - 6.1
+     - 9.5
+     - 11.2
+     - 8.8
    * - slow_cold
-     - 5.7
+     - 7.6
      - 8.2
-     - 4.3
+     - 6.2
    * - fast_cold
-     - 5.8
+     - 7.3
      - 7.7
-     - 5.2
+     - 6.0
 
-Across the band the model's IIP3 lies between 5.3 dBm (slow_cold, 860 MHz) and 7.6 dBm (slow_hot, 100 MHz). Three two-tone runs of the extracted transistors check the model (``make records``). They give 7.7 dBm of IIP3 at 500 MHz at tt, 7.2 dBm at 860 MHz at fast_cold and 9.6 dBm with the pair at 300 and 500 MHz at tt, so the model reads 1.2 to 2.9 dB low in IIP3 and about 0.8 dB low in IIP2, and its figures are conservative at these checks. The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz would read about +26 dBm instead of +8 dBm. A wider MCS at a lower overdrive would raise IIP2, at the cost of input capacitance. With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
+With tones 1 MHz apart, the model's IIP3 lies between 4.3 dBm (fast_cold, 500 MHz) and 5.4 dBm (tt) where it could be taken, and its IIP2 from the difference product between 1.3 and 4.2 dBm. At 19 of the 35 points of the records one or both third-order sidebands of a 1 MHz pair fall below the records' floor, at slow_hot and slow_cold below 500 MHz in both, so no IIP3 is given there and the records list those points as failed. The two sidebands are far from equal, as the review of the drawn core found for the transistors. Three two-tone runs of the extracted transistors check the model. With the tones at 300 and 500 MHz at tt the transistors give 9.3 dBm of IIP3, and at 860 MHz at fast_cold 6.8 dBm, so the model reads 0.8 and 2.4 dB low there. At 500 MHz at tt both third-order sidebands of the transistors fall below the floor. The model's IIP2 agrees with the transistors' within 1.7 dB at every check.
+
+The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz would read about +26 dBm instead of +8 dBm. A wider MCS at a lower overdrive would raise IIP2, at the cost of input capacitance. With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
 
 Typical curves
 --------------
@@ -166,7 +168,7 @@ Layout
 
 .. figure:: elbal_layout.png
 
-   The drawn core, 347.2 x 441.5 um (AREA_CORE um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
+   The drawn core, 347.2 x 441.5 um (153,310 um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
 
 The core has its ports labelled on metal at the top cell: ``in``, ``outp``, ``outn``, ``iref``, ``vdd`` and ``vss``. One ptap ring on ``vss`` surrounds it. The bias decoupling capacitors are inside the core, so no external decoupling is needed beyond that of the supply.
 
@@ -188,29 +190,29 @@ Mixer load and gain
        - Gain at 860 MHz
      * - 1 kohm
        - 0.25 pF
-       - 16.7 dB
-       - 15.7 dB
+       - 17.0 dB
+       - 15.8 dB
      * - 2 kohm
        - 0.25 pF
-       - 19.0 dB
-       - 17.5 dB
+       - 19.4 dB
+       - 17.6 dB
      * - 4 kohm
        - 0.25 pF
-       - 20.4 dB
-       - 18.5 dB
+       - 20.8 dB
+       - 18.6 dB
      * - none
        - 0.25 pF
-       - 22.1 dB
-       - 19.5 dB
+       - 22.6 dB
+       - 19.6 dB
      * - 2 kohm
        - 0.5 pF
-       - 19.0 dB
+       - 19.4 dB
        - 15.8 dB
 
-  These come from the tt card of the model bench (``signoff sim signoff/elbal.toml model --corner tt``), run by hand with the load changed. They are model figures and were not checked on the transistors. A heavier capacitive load costs gain at the top of the band, and the balance between the outputs holds only while both sides see the same load.
+  These come from the tt card of the model that ``make records`` fits (``build/records/tt``), run by hand with the load changed. They are model figures and were not checked on the transistors. A heavier capacitive load costs gain at the top of the band, and the balance between the outputs holds only while both sides see the same load.
 
 Stability for 50 to 100 ohm sources
-  The feedback through MF is positive, and its loop gain grows with the source impedance. The sign-off run drives the input with a short pulse through 50, 75 and 100 ohm at every corner and compares the late ring-down with the early response. The largest ratio is RING_MAX against the limit of 0.1 (extracted core), so the loop is well damped for every source in that range. The ``loop`` bench opens MF's loop and that of CN2 together and finds a return ratio of LOOP_MAX at most from 10 MHz to 20 GHz. Sources above 100 ohm were not simulated.
+  The feedback through MF is positive, and its loop gain grows with the source impedance. The sign-off run drives the input with a short pulse through 50, 75 and 100 ohm at every corner and compares the late ring-down with the early response. The largest ratio is 0.0031 against the limit of 0.1 (extracted core), so the loop is well damped for every source in that range. The ``loop`` bench opens MF's loop and that of CN2 together and finds a return ratio of 0.13 at most from 10 MHz to 20 GHz. Sources above 100 ohm were not simulated.
 
 Input pad and bond wire
   A tuner chip puts a bond pad and ESD diodes at the antenna pin. ``elbal_pad`` is such a pad, drawn as a cell of its own: 84 x 84 um of TopMetal2 under an 80 um passivation opening, two dantenna from ``vss`` to ``in`` and two dpantenna from ``in`` to ``vdd``, each 1.26 x 27.78 um as in the kit's I/O diode cells, in guard rings. It adds 131 to 133 fF at ``in`` at 860 MHz over the corners (``padcap`` bench of ``signoff run signoff/elbal_pad.toml``, extracted). The ``pad`` bench of the sign-off run puts the board capacitor, a bond wire of 1 nH (3 nH where the table says so), the extracted pad and the extracted core in series behind the 75 ohm source. S11 and the noise figure are taken on the board side of the bond wire. The bond wire tunes out part of the input capacitance, so S11 behind the pad is no worse than at the core's own pin. The real part of the input admittance stays positive up to 20 GHz with 1 and 3 nH, so no package resonance can meet a negative resistance. These rows are the project's own and are not in the specification:
@@ -238,4 +240,4 @@ In your netlist, load the compiled model before the circuit is read and instance
    ...
    .endc
 
-Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors (``model`` bench of the sign-off run), the model's gain is within MODEL_ERR dB at 500 MHz and within 0.1 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.3 dB high. Its S11 at 860 MHz reads 0.25 to 0.45 dB worse than the transistors' and its phase error differs by up to 0.9 degrees. Its IIP3 is 1.2 to 2.9 dB lower than the transistors' in the three checks of the records.
+Feed ``iref`` with 100 uA and ``vdd`` with the supply of the corner that the card was fitted at. The model holds its bias at that corner. It does not follow a change of supply, temperature or reference current, so fit a card for each corner you need. The polynomial terms are fitted over +-50 mV at ``in``, which the source reaches at about -18 dBm available power. Above that the model's compression is not that of the transistors, so use it for weak nonlinearity only, and use the transistors for compression and blocking. The noise densities are white, so the model carries no flicker noise. Against the extracted transistors (``model`` bench of the sign-off run), the model's gain is within 0.09 dB at 500 MHz and within 0.1 dB at the band edges at every corner, and its noise figure at 500 MHz reads about 0.3 dB high. Its S11 at 860 MHz reads 0.25 to 0.45 dB worse than the transistors' and its phase error differs by up to 0.9 degrees. Its IIP3 is 0.8 and 2.4 dB lower than the transistors' in the two checks of the records where both could be taken.

@@ -270,33 +270,33 @@ The layout costs each row a little. The schematic figures below come from ``make
      - Extracted
    * - Transient gain at 500 MHz
      - 17.90 dB (slow_hot)
-     - {function}
+     - 17.74 dB (slow_hot)
    * - Differential gain, 48 to 860 MHz
      - 16.90 dB (slow_hot)
-     - {gain}
+     - 16.61 dB (slow_hot)
    * - Noise figure, 48 to 860 MHz
      - 4.82 dB (slow_hot)
-     - {nf}
+     - 4.71 dB (slow_hot)
    * - S11, 48 to 860 MHz
      - -10.59 dB (fast_cold)
-     - {s11}
+     - -9.63 dB (fast_cold)
    * - Gain imbalance, 30 samples
      - 0.77 dB (fast_cold)
-     - {gain_imbalance}
+     - 0.72 dB (fast_cold)
    * - Phase error, 30 samples
      - 1.35 deg (slow_cold)
-     - {phase_imbalance}
+     - 1.30 deg (slow_cold)
    * - Input 1 dB compression
      - -4.4 dBm (slow_cold)
-     - {ip1db}
+     - -4.3 dBm (slow_cold)
    * - Supply power (tt)
      - 20.94 mW
-     - {power}
+     - 20.94 mW
    * - Ring ratio
      - 0.0029 (fast_cold)
-     - {stability}
+     - 0.0031 (fast_cold)
 
-The 166 fF of wiring at ``in`` and the diffusion that the extraction counts twice (D3, below) are what the layout costs S11: -10.59 dB on the schematic and {s11_fc} dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic ({nf_sh} against 4.82 dB at slow_hot), which D4 below explains.
+The 166 fF of wiring at ``in`` and the diffusion that the extraction counts twice (D3, below) are what the layout costs S11: -10.59 dB on the schematic and -9.63 dB extracted at fast_cold. The noise figure reads lower extracted than on the schematic (4.71 against 4.82 dB at slow_hot), which D4 below explains.
 
 Findings on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -421,10 +421,10 @@ On the extracted core (``signoff sim`` of ``sparam``, ``noise`` and ``balance`` 
      - Built
    * - C at 860 MHz, worst corner
      - 1.9 to 2.0 pF (D2 of the review)
-     - EXT_C
+     - 1.82 pF (fast_cold)
    * - Gin at 860 MHz, over the corners
      - 13.5 to 17.5 mS (57 to 74 ohm, D2 of the review)
-     - EXT_G
+     - 13.1 to 17.3 mS
    * - S11, worst corner
      - -8.93 dB (fast_cold)
      - -9.63 dB (fast_cold)
@@ -447,7 +447,9 @@ On the extracted core (``signoff sim`` of ``sparam``, ``noise`` and ``balance`` 
      - +7.8 dBm (D9 of the review)
      - +7.97 dBm
 
-Both stretch rows stay missed after the three recorded attempts and the built change. S11 at the worst corner is -9.63 dB against -10 dB, and the core's own capacitance (1.82 pF at fast_cold) is far from the 1.3 pF that the plan allowed with the pad. About 45 fF of it is diffusion that the extraction counts twice (D3, below): without it S11 at fast_cold reads -9.80 dB. What holds the rest is the MCS share, which scales with the gain that may not fall. The noise figure at tt is 4.09 dB against 4 dB, highest at 860 MHz. Its shares there (extracted, ``noise_devices``) are MCS 0.44, the loads 0.38, MB and MBLD 0.30 and the sink 0.29 of F - 1 = 1.56. Each of them falls only with more gain or more drop, which 3.0 V does not leave: a noiseless sink alone would take the noise figure at 48 MHz from 4.22 to 3.56 dB (schematic, an ideal current source in its place), but its noise can only fall with more voltage across RSINK, and the sink keeps only 0.18 V above Vdsat at ss, 3.0 V, 85 C with bcs passives.
+Both stretch rows stay missed after the three recorded attempts and the built change. S11 at the worst corner is -9.63 dB against -10 dB, and the core's own capacitance (1.82 pF at fast_cold) is far from the 1.3 pF that the plan allowed with the pad. About 45 fF of it is diffusion that the extraction counts twice (D3, above). Without it S11 at fast_cold reads -9.80 dB. What holds the rest is the MCS share, which scales with the gain that may not fall. The noise figure at tt is 4.09 dB against 4 dB, highest at 860 MHz. Its shares there (extracted, ``noise_devices``) are MCS 0.44, the loads 0.38, MB and MBLD 0.30 and the sink 0.29 of F - 1 = 1.56. Each of them falls only with more gain or more drop, which 3.0 V does not leave: a noiseless sink alone would take the noise figure at 48 MHz from 4.22 to 3.56 dB (schematic before this stage, an ideal current source in its place), but its noise can only fall with more voltage across RSINK, and the sink keeps only 0.18 V above Vdsat at ss, 3.0 V, 85 C with bcs passives.
+
+The input conductance at 860 MHz is 13.1 mS at slow_hot, 0.2 mS under the plan's 13.3 mS, mostly because CN2's lag adds a negative conductance of about 0.9 mS. S11 there is -9.64 dB, so it is not the worst corner.
 
 Gain balance at the crossings
 -----------------------------
@@ -482,9 +484,47 @@ Four attempts were simulated on the built sizes with the loads at 6.7 um (nomina
      - 0.62 (slow_hot)
      - 4.54
 
-Each trim only moves the spread from one end to the other. ``balance`` with 30 mismatch samples at every crossing, on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner CROSSING``), gives:
+Each trim only moves the spread from one end to the other. The signed nominal figure below is positive where ``outp`` is stronger. ``balance`` with 30 mismatch samples at every crossing, on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner CROSSING``), gives:
 
-CROSSING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Nominal imbalance, schematic (dB)
+     - Worst of 30 samples, extracted (dB)
+     - Worst phase error of 30 samples, extracted (deg)
+   * - ss, 3.6 V, -40 C, wcs
+     - -0.15
+     - 0.45
+     - 1.73
+   * - ff, 3.0 V, 85 C, bcs
+     - +0.58
+     - 0.91
+     - 0.82
+   * - ss, 3.0 V, -40 C, bcs
+     - +0.26
+     - 0.60
+     - 0.24
+   * - ss, 3.0 V, 85 C, bcs
+     - +0.49
+     - 0.79
+     - 1.90
+   * - ff, 3.6 V, -40 C, wcs
+     - -0.22
+     - 0.59
+     - 2.55
+   * - ff, 3.6 V, 85 C, wcs
+     - +0.01
+     - 0.29
+     - 1.86
+   * - sf, 3.3 V, 27 C
+     - +0.22
+     - 0.52
+     - 0.62
+   * - fs, 3.3 V, 27 C
+     - +0.24
+     - 0.55
+     - 1.02
 
 The gain_imbalance row (1 dB, the four corners of the locked limits) holds with 0.72 dB at worst (fast_cold). At the crossing ff, 3.0 V, 85 C with bcs passives the worst sample reaches 0.91 dB, so a larger mismatch draw there could exceed 1 dB. The nominal figure of 0.4 dB stays open in ``signoff/pending``.
 
@@ -495,7 +535,7 @@ Input pad
 
 ``signoff run signoff/elbal_pad.toml`` finds no DRC error and an LVS match, and its one row, the capacitance at ``in`` at 860 MHz with ``in`` at 0.85 V (bench ``padcap``), reads 132.4, 133.3 and 131.0 fF at tt, slow_hot and fast_cold against 300 fF. On the schematic the diodes alone give 63.3 fF at tt. The extracted netlist (``signoff extract signoff/elbal_pad.toml elbal_pad``) adds 69.0 fF of wiring on ``in``: 53.6 fF to ``vss`` and 15.5 fF to ``vdd``, of which the pad alone is 33.4 fF and each generated diode's contact Metal1 about 6 fF. The conductance of about 0.2 mS at ``in`` comes from the series resistance in the kit's diode model, not from the layout.
 
-The ``pad`` bench puts the 75 ohm source, the 1 nF board capacitor, a bond wire (``lbond``, 1 nH, or 3 nH for the real part of Yin and the ring ratio), the extracted pad and the extracted core in series. Its rows are the project's own in ``signoff/elbal.toml``: S11 -8 dB, NF 5.5 dB, the least real part of Yin from 10 MHz to 20 GHz above 0, and the ring ratio 0.1 at 50, 75 and 100 ohm. The least real part always falls at 20 GHz, the top of the sweep, where the bond wire dominates: with 3 nH it is only 7 to 8 uS above zero, while at the bond wire's resonance (3.2 GHz with 1 nH) the real part peaks near 74 mS. Doubling and quadrupling the points per decade moved S11 and the least real part by less than 0.01% (tt, 1 and 3 nH).
+The ``pad`` bench puts the 75 ohm source, the 1 nF board capacitor, a bond wire (``lbond``, 1 nH, or 3 nH for the real part of Yin and the ring ratio), the extracted pad and the extracted core in series. Its rows are the project's own in ``signoff/elbal.toml``: S11 -8 dB, NF 5.5 dB, the least real part of Yin from 10 MHz to 20 GHz above 0, and the ring ratio 0.1 at 50, 75 and 100 ohm. In the sign-off run S11 behind the pad is -9.74 dB at worst (fast_cold), a little better than at the core's own pin (-9.63 dB), because the bond wire tunes out part of the input capacitance. The noise figure is 4.76 dB at worst (slow_hot). The least real part of Yin always falls at 20 GHz, the top of the sweep, where the bond wire dominates, and with 3 nH it is only 5 to 6 uS above zero at every corner. On the core before this stage, doubling and quadrupling the points per decade moved S11 and the least real part by less than 0.01% (tt, 1 and 3 nH).
 
 Behavioural model
 -----------------
@@ -580,19 +620,19 @@ The model's gain stays within 0.10 dB of the transistors' at the band edges. Its
      - IIP2 sum model / extracted (dBm)
      - IIP2 difference model / extracted (dBm)
    * - 500 MHz, 1 MHz apart, tt
-     - 6.46 / 7.66
-     - 9.51 / 10.26
-     - 5.85 / 6.67
+     - 5.22 / below the floor
+     - 10.98 / 10.34
+     - 3.18 / 4.89
    * - 860 MHz, 1 MHz apart, fast_cold
-     - 5.49 / 7.20
-     - 10.89 / 11.77
-     - 4.96 / 5.86
+     - 4.41 / 6.79
+     - 13.08 / 11.93
+     - 2.12 / 3.46
    * - 300 and 500 MHz, tt
-     - 6.74 / 9.63
-     - 8.44 / 9.25
-     - 6.94 / 7.79
+     - 8.49 / 9.31
+     - 9.61 / 9.38
+     - 7.57 / 7.97
 
-The model is low in every case, by 1.2 to 2.9 dB in IIP3 and 0.8 to 0.9 dB in IIP2. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. IIP2 on the differential output is low (4 to 14 dBm) because ``outp`` and ``outn`` come from different devices, so their second-order currents do not cancel. The gap in IIP3 was not separated further.
+These figures come from ``make records`` on the built input node (21 minutes). The model's IIP3 reads 0.8 and 2.4 dB low where both figures could be taken, and its IIP2 agrees within 1.7 dB. At 19 of the 35 points one or both third-order sidebands of a 1 MHz pair fall below the records' floor, in the model and, at 500 MHz at tt, in the transistors too, and the records list those points as failed. Before the input node changed, every point was measured. The two sidebands are far from equal, which D6 of the review of the drawn core traces to second-order products at the tone spacing acting through the bias nets. That was not separated here. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. The in-band IIP2 is set by MCS's own second-order current, which the cancelling does not remove (D9).
 
 With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.66 dB at tt while the model, fitted from the unchanged leaves, keeps 18.35 dB, and gain_err_db is 17.7 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
 
@@ -623,7 +663,7 @@ Gain balance with a wider MA
   MA at 2 x 75 um gave MCG its headroom but loaded ``outp`` with more drain capacitance than MB puts on ``outn``, and the imbalance at slow_hot reached 1.04 dB without mismatch. MA went back to 2 x 50 um at L = 0.6 um.
 
 Gain and phase balance
-  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, and the capacitor at ``dcg`` (now CPHASE, 10 x 10 um) matches the ``dcg`` time constant to that of ``x``.
+  With MCS twice as wide as MCG, ``outp`` was 1.8 dB stronger, because gcg includes the body transconductance of MCG. A narrower MCG balanced the gain, and a capacitor at ``dcg`` (CPHASE, 10 x 10 um, until CN2 took over most of its load) matches the ``dcg`` time constant to that of ``x``.
 
 Mismatch of the CS replica
   With a 9.8 um replica for MCS, the gain imbalance reached 1.01 dB in 30 mismatch samples at tt (``signoff sim`` of ``balance``), and the branch currents spread by 3.4% (one sigma). The replica became four MCS fingers, and the worst sample fell to 0.37 dB.
@@ -675,3 +715,15 @@ Run folders of the two-tone checks
 
 Context of the mbld_ratio patch
   ``tests/faults/mbld_ratio.patch`` was made before ``mfd_size`` was added beside ``mf_size`` in the layout script, and it applied only with fuzz. Its context was refreshed, and every patch in ``tests/faults/`` now applies exactly.
+
+Ring tie of the CS replica
+  With MCSR's fingers cut from 9 to 8.5 um, the Metal1 strips that tie each replica's guard ring to the ``vss`` strap still ended at the old ring edge, 0.25 um away, and the kit's deck found five M1.b notches. The strips now end at the new half height of the cell.
+
+The pad netlist in the sign-off
+  The first sign-off run with the ``pad`` bench stopped on all four pad rows, because ``make test`` built the core's netlists but not ``build/netlist/elbal_pad.spice``. ``make test`` and ``make run`` now depend on ``pad``.
+
+A mismatch tail that moves with the layout
+  Lengthening RCS alone moved the worst of 30 gain imbalance samples at tt from 0.62 to 0.81 dB on the extracted core, while on the schematic it stayed at 0.60 dB (``signoff sim`` of ``balance``). Magic renumbers the devices when the layout changes, so the fixed seeds deal their mismatch draws to other devices. The tail of 30 samples can therefore move by about 0.2 dB with any change of the layout, and a margin on the balance rows should allow for it.
+
+Drawing the pad
+  The kit's diode generator overlaps two devices drawn with ny = 2 and draws broken devices, and its own Via1 over the diode is too narrow for the deck. The pad cell places two one-device cells whose rings share the middle row and draws the Via1 itself. Magic writes dfpad only over the passivation opening, so the TopMetal2 rim around it counted as a pad exit (Pad.fR_TM2). ``layout/dfpad.py`` widens dfpad over the pad's TopMetal2 after Magic, as ``layout/extblock.py`` adds EXTBlock for the core.

@@ -196,7 +196,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The changed plan's Gin of 13.1 to 17.3 mS misses its own 13.3 to 17.5 mS budget, and CN2's lag takes about 0.9 mS more at 860 MHz than the plan said.
      - Moves the pin's capacitance limit from 1.65 to 1.63 pF.
      - ``sparam`` prints Gin and C at 860 MHz, and the design notes give the extracted range.
-     - ``sparam`` at every corner of the sign-off run: EXT_G_ROW.
+     - ``sparam`` at every corner of the sign-off run: Gin 13.1 mS (slow_hot) to 17.3 mS (fast_cold) and C 1.71 to 1.82 pF at 860 MHz. The low end misses the plan's 13.3 mS by 0.2 mS.
    * - N3
      - The section's targets (1.3 pF for the core, NF 4.0 dB at tt) are missed by its own projections, and a 0.3 pF pad would leave the pad row at -8.1 dB.
      - Stretch rows, and the pad row's margin.
@@ -216,4 +216,4 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - MA keeps 0.18 V above Vdsat at slow_hot, while ``dcg`` swings with ``outp`` and eats into it at large signals.
      - Could cut the input compression point.
      - None. The transient compression runs at every corner find no such limit.
-     - ``p1db`` at every corner of the sign-off run: EXT_P1DB_ROW. MA's margin during the step is not printed.
+     - ``p1db`` at every corner of the sign-off run: -4.3 dBm at worst (slow_cold). MA's margin during the step is not printed.

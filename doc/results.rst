@@ -13,71 +13,71 @@
      - Limit
    * - Differential voltage gain
      - least from 48 to 860 MHz
-     - 16.58
-     - 17.62
-     - 18.83
+     - 16.61
+     - 17.69
+     - 18.88
      - dB
      - 13 dB min
    * - Transient gain at 500 MHz
      - after power-up, -40 dBm tone, weaker output doubled
-     - 17.58
-     - 18.26
-     - 19.78
+     - 17.74
+     - 18.36
+     - 19.85
      - dB
      - 13 dB min
    * - Noise figure
      - largest from 48 to 860 MHz, source at 290 K
-     - 3.33
-     - 4.18
-     - 4.82
+     - 3.25
+     - 4.09
+     - 4.71
      - dB
      - 5.5 dB max
    * - S11 against 75 ohm
      - largest from 48 to 860 MHz
-     - -9.20
-     - -9.20
-     - -8.93
+     - -9.96
+     - -9.96
+     - -9.63
      - dB
      - -8 dB max
    * - Gain imbalance
      - 860 MHz, 30 mismatch samples a corner
      - 0.01
-     - 0.38
+     - 0.28
      - 0.72
      - dB
      - 1 dB max
    * - Phase error from 180 degrees
      - 860 MHz, 30 mismatch samples a corner
-     - 1.07
-     - 1.80
-     - 3.17
+     - 0.30
+     - 0.60
+     - 1.30
      - deg
      - 5 deg max
    * - Input 1 dB compression point
      - 500 MHz, available source power
-     - -3.9
-     - -2.5
-     - -1.6
+     - -4.3
+     - -2.7
+     - -1.7
      - dBm
      - -22 dBm min
    * - Supply power
      - tt only, reference current included
      -
-     - 20.96
+     - 20.94
      -
      - mW
      - 24 mW max
    * - Ring ratio after an input pulse
      - source 50, 75 and 100 ohm
-     - 0.0032
-     - 0.0034
-     - 0.0037
+     - 0.0025
+     - 0.0027
+     - 0.0031
      -
      - 0.1 max
    * - Model gain error
      - 500 MHz, model against the transistors
-     - 0.10
-     - 0.12
-     - 0.13
+     - 0.08
+     - 0.09
+     - 0.09
      - dB
      - 0.5 dB max

@@ -36,16 +36,16 @@ The table comes from `signoff run signoff/elbal.toml` (the run of `make test`), 
 <!-- results: written by doc/results.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Differential voltage gain | least from 48 to 860 MHz | 16.58 | 17.62 | 18.83 | dB | 13 dB min |
-| Transient gain at 500 MHz | after power-up, -40 dBm tone, weaker output doubled | 17.58 | 18.26 | 19.78 | dB | 13 dB min |
-| Noise figure | largest from 48 to 860 MHz, source at 290 K | 3.33 | 4.18 | 4.82 | dB | 5.5 dB max |
-| S11 against 75 ohm | largest from 48 to 860 MHz | -9.20 | -9.20 | -8.93 | dB | -8 dB max |
-| Gain imbalance | 860 MHz, 30 mismatch samples a corner | 0.01 | 0.38 | 0.72 | dB | 1 dB max |
-| Phase error from 180 degrees | 860 MHz, 30 mismatch samples a corner | 1.07 | 1.80 | 3.17 | deg | 5 deg max |
-| Input 1 dB compression point | 500 MHz, available source power | -3.9 | -2.5 | -1.6 | dBm | -22 dBm min |
-| Supply power | tt only, reference current included |  | 20.96 |  | mW | 24 mW max |
-| Ring ratio after an input pulse | source 50, 75 and 100 ohm | 0.0032 | 0.0034 | 0.0037 |  | 0.1 max |
-| Model gain error | 500 MHz, model against the transistors | 0.10 | 0.12 | 0.13 | dB | 0.5 dB max |
+| Differential voltage gain | least from 48 to 860 MHz | 16.61 | 17.69 | 18.88 | dB | 13 dB min |
+| Transient gain at 500 MHz | after power-up, -40 dBm tone, weaker output doubled | 17.74 | 18.36 | 19.85 | dB | 13 dB min |
+| Noise figure | largest from 48 to 860 MHz, source at 290 K | 3.25 | 4.09 | 4.71 | dB | 5.5 dB max |
+| S11 against 75 ohm | largest from 48 to 860 MHz | -9.96 | -9.96 | -9.63 | dB | -8 dB max |
+| Gain imbalance | 860 MHz, 30 mismatch samples a corner | 0.01 | 0.28 | 0.72 | dB | 1 dB max |
+| Phase error from 180 degrees | 860 MHz, 30 mismatch samples a corner | 0.30 | 0.60 | 1.30 | deg | 5 deg max |
+| Input 1 dB compression point | 500 MHz, available source power | -4.3 | -2.7 | -1.7 | dBm | -22 dBm min |
+| Supply power | tt only, reference current included |  | 20.94 |  | mW | 24 mW max |
+| Ring ratio after an input pulse | source 50, 75 and 100 ohm | 0.0025 | 0.0027 | 0.0031 |  | 0.1 max |
+| Model gain error | 500 MHz, model against the transistors | 0.08 | 0.09 | 0.09 | dB | 0.5 dB max |
 <!-- end of results -->
 
 The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at the worst corner above -10 dB (`signoff/pending`, with three recorded attempts in the design notes). Schematic figures of the same benches are in the design notes.
@@ -53,6 +53,13 @@ The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at th
 The same run holds the rows of the project's own, which are not in the locked limits: the core behind the drawn pad, its ESD diodes and a bond wire (bench `pad`), and the return ratio of the two positive loops at `in` (bench `loop`).
 
 <!-- own rows: written by doc/results.py, do not edit by hand -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| S11 behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | -10.14 | -10.14 | -9.74 | dB | -8 dB max |
+| Noise figure behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | 3.29 | 4.13 | 4.76 | dB | 5.5 dB max |
+| Least real part of Yin | bond wire, pad and core, 10 MHz to 20 GHz, 1 and 3 nH | 0.0053 | 0.0295 | 0.0571 | mS | 0 mS min |
+| Ring ratio behind the pad | 1 and 3 nH, source 50, 75 and 100 ohm | 0.0025 | 0.0027 | 0.0031 |  | 0.1 max |
+| Return ratio of the MF and CN2 loops | largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm | 0.104 | 0.115 | 0.126 |  | 0.5 max |
 <!-- end of own rows -->
 
 ![Gain, S11 and noise figure at the four corners](doc/elbal_ac.png)
@@ -75,9 +82,9 @@ The same run holds the rows of the project's own, which are not in the locked li
 
 ![The drawn core](doc/elbal_layout.png)
 
-`layout/elbal.tcl` and the block files beside it draw the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 441.5 um (AREA_CORE um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. CPHASE and CN2 stand on the CG side, beside the `in` lead. One ptap ring surrounds the core on `vss`.
+`layout/elbal.tcl` and the block files beside it draw the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 441.5 um (153,310 um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. CPHASE and CN2 stand on the CG side, beside the `in` lead. One ptap ring surrounds the core on `vss`.
 
-`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (GAIN_DRAWN dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes).
+`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.61 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes).
 
 `elbal_pad` is the input pad: 84 x 84 um of TopMetal2 under an 80 um passivation opening, with two dantenna from `vss` to `in` and two dpantenna from `in` to `vdd` at the sizes of the kit's I/O diode cells, each pair in its guard ring (`xschem/elbal_pad.sch`, `layout/elbal_pad.tcl`, `make pad`). It is not part of the core's layout. `signoff/elbal_pad.toml` checks it alone: zero DRC errors, an LVS match, and its capacitance at `in` at 860 MHz (bench `padcap`, 131 to 133 fF against 300 fF).
 
@@ -85,7 +92,7 @@ The same run holds the rows of the project's own, which are not in the locked li
 
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
-- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 204 um, and the input looks like 1.48 pF at 860 MHz on the schematic and C_EXT_TT pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
+- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 204 um, and the input looks like 1.48 pF at 860 MHz on the schematic and 1.73 pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
 - The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
 - N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
 - The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
