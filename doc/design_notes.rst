@@ -196,7 +196,7 @@ After the third attempt, RL went from 500 to 450 ohm for the gain balance at 3.0
 
 Two other changes were simulated and dropped. A plain rppd sink of about 390 ohm took 0.18 pF off the input at 860 MHz but raised the noise figure at tt from 4.10 to 4.19 dB, because the sink's resistance then stands beside the source and upsets the cancellation. A faster CF and RF corner (about 100 MHz) made MF's current lead and took 0.2 pF off the input, but RF's noise raised the largest noise figure at tt from 4.29 to 4.54 dB.
 
-The input capacitance is the limit. The input looks like 1.70 pF at 860 MHz (tt, ``sparam`` data of ``make run SIM_ARGS=--schematic``). MCS with its Miller term accounts for about 1.0 pF of it, a share taken from an ngspice run of the first cut with CIN made negligible, and the thick-oxide devices give no more transconductance per capacitance. The S11 stretch row (-10 dB at the worst corner) stays missed for this reason.
+The input capacitance was the limit at that stage (the input node section below tells what followed). The input looked like 1.70 pF at 860 MHz (tt, ``sparam`` data of ``make run SIM_ARGS=--schematic``). MCS with its Miller term accounts for about 1.0 pF of it, a share taken from an ngspice run of the first cut with CIN made negligible, and the thick-oxide devices give no more transconductance per capacitance. The S11 stretch row (-10 dB at the worst corner) stays missed for this reason.
 
 Noise by device
 ---------------
@@ -634,7 +634,7 @@ The model's gain stays within 0.10 dB of the transistors' at the band edges. Its
 
 These figures come from ``make records`` on the built input node (21 minutes). The model's IIP3 reads 0.8 and 2.4 dB low where both figures could be taken, and its IIP2 agrees within 1.7 dB. At 19 of the 35 points one or both third-order sidebands of a 1 MHz pair fall below the records' floor, in the model and, at 500 MHz at tt, in the transistors too, and the records list those points as failed. Before the input node changed, every point was measured. The two sidebands are far from equal, which D6 of the review of the drawn core traces to second-order products at the tone spacing acting through the bias nets. That was not separated here. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. The in-band IIP2 is set by MCS's own second-order current, which the cancelling does not remove (D9).
 
-With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.66 dB at tt while the model, fitted from the unchanged leaves, keeps 18.35 dB, and gain_err_db is 17.7 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
+With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.80 dB at tt while the model, fitted from the unchanged leaves, keeps 18.69 dB, and gain_err_db is 17.6 to 21.6 dB over the corners (the fault's run in the sign-off on a clean clone, extracted).
 
 Failures met on the way
 -----------------------

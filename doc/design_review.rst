@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A schematic-only fault leaves an extracted cell unchanged, a 100 um detour on ``outp`` moves the phase too little to be caught, and a fault in the model's code is no circuit fault.
      - The faults check fails.
      - MBLD ratio patched in schematic and layout together, a 1 mm ``outp`` detour, and a bias swap caught by model_gain.
-     - The planted faults ``mbld_ratio`` (gain_imbalance), ``outp_route`` (phase_imbalance) and ``bias_swap`` (model_gain) in ``signoff/elbal.toml``, each a patch of the schematic and the layout script together, run by ``make test`` on the extracted layout. ``bias_swap`` takes the transistors' gain at 500 MHz to 0.66 dB at tt while the model keeps 18.35 dB (``signoff sim`` of ``model`` on the patched copy, extracted).
+     - The planted faults ``mbld_ratio`` (gain_imbalance), ``outp_route`` (phase_imbalance) and ``bias_swap`` (model_gain) in ``signoff/elbal.toml``, each a patch of the schematic and the layout script together, run by ``make test`` on the extracted layout. ``bias_swap`` takes the transistors' gain at 500 MHz to 0.80 dB at tt while the model keeps 18.69 dB (the fault's run in the sign-off, extracted).
    * - 10
      - An AC-coupled loop with a loop gain above 1 latches in about 0.3 ns and then relaxes, and detrending the late window hid it.
      - The stability row cannot fail for this loop's failure.
@@ -176,7 +176,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``make`` and ``.ci/run`` failed where ``python3`` is the distribution's own, which refuses pip.
      - The set-up fails on a fresh machine.
      - The pinned packages go into a virtual environment under ``build/venv``, every post script and the tests run with it, and ``.ci/run`` installs ``python3-venv`` where venv or ensurepip is missing.
-     - ``.ci/run`` on a clean clone with an empty HOME and a PATH that finds only the distribution's Python.
+     - ``.ci/run`` on a clean clone with an empty HOME, CI set and a PATH that finds only the distribution's Python (3.13): the virtual environment was made, 277 tests passed, elbal ended in SIGNOFF OPEN with only listed items, and elbal_layout and elbal_pad in SIGNOFF PASS, in 22 min 23 s.
    * - D8
      - r3_cmc "greater than vmax" warnings on RSINK and RSF in the extracted runs only.
      - Unknown until read.
