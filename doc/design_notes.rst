@@ -726,4 +726,4 @@ A mismatch tail that moves with the layout
   Lengthening RCS alone moved the worst of 30 gain imbalance samples at tt from 0.62 to 0.81 dB on the extracted core, while on the schematic it stayed at 0.60 dB (``signoff sim`` of ``balance``). Magic renumbers the devices when the layout changes, so the fixed seeds deal their mismatch draws to other devices. The tail of 30 samples can therefore move by about 0.2 dB with any change of the layout, and a margin on the balance rows should allow for it.
 
 Drawing the pad
-  The kit's diode generator overlaps two devices drawn with ny = 2 and draws broken devices, and its own Via1 over the diode is too narrow for the deck. The pad cell places two one-device cells whose rings share the middle row and draws the Via1 itself. Magic writes dfpad only over the passivation opening, so the TopMetal2 rim around it counted as a pad exit (Pad.fR_TM2). ``layout/dfpad.py`` widens dfpad over the pad's TopMetal2 after Magic, as ``layout/extblock.py`` adds EXTBlock for the core.
+  The kit's diode generator overlaps two devices drawn with ny = 2 and draws broken devices, and its own Via1 over the diode is too narrow for the deck. The pad cell places two one-device cells whose rings share the middle row and draws the Via1 itself. Magic writes dfpad only over the passivation opening, so the TopMetal2 rim around it counted as a pad exit (Pad.fR_TM2). ``layout/magic_layers.py`` widens dfpad over the pad's TopMetal2 after Magic, in the same step that adds EXTBlock over the core's rppd.

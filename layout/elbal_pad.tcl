@@ -24,23 +24,10 @@ set diode_size {w 27.78 l 1.26}
 set row_y -55.0
 set block_x 16.71
 
-proc diode {kind cell parameters} {
-    set parameters [dict merge [sg13g2::${kind}_defaults] $parameters]
-    set parameters [sg13g2::${kind}_check $parameters]
-    load $cell -silent
-    box values 0 0 0 0
-    sg13g2::${kind}_draw $parameters
-    property library sg13g2
-    property gencell $kind
-    property parameters $parameters
-    save $cell
-    puts "elbal_pad: drew $cell ($kind)"
-}
-
 # Generate one device of each kind
 # The generator overlaps the devices when ny is 2, so each pair is two instances of one device.
-diode dantenna elbal_pad_dn $diode_size
-diode dpantenna elbal_pad_dp $diode_size
+device dantenna elbal_pad_dn $diode_size
+device dpantenna elbal_pad_dp $diode_size
 
 load elbal_pad -silent
 box values 0 0 0 0

@@ -18,7 +18,7 @@ proc device {kind cell parameters} {
     property gencell $kind
     property parameters $parameters
     save $cell
-    puts "elbal: drew $cell ($kind)"
+    puts "layout: drew $cell ($kind)"
 }
 
 # Read a device's label centres and half size once, before the top cell is loaded

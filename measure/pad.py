@@ -9,7 +9,7 @@ from measure import cli
 from measure.band import check_sweep, in_band, worst
 from measure.errors import MeasureError
 from measure.noise import SOURCE_OHM, measure_noise
-from measure.sparam import REFERENCE_OHM, REFLECTION_FLOOR, reflection
+from measure.sparam import REFERENCE_OHM, worst_s11
 from measure.stab import measure_stab
 from measure.table import complex_column, read_table, real_column
 
@@ -29,9 +29,7 @@ def measure_input(table, reference=REFERENCE_OHM):
     result = cli.Result()
 
     # input match
-    magnitude = np.maximum(np.abs(reflection(voltage / current, reference)), REFLECTION_FLOOR)
-    band_frequency, band_s11 = in_band(frequency, 20 * np.log10(magnitude), where="pad S11")
-    s11_max, f_s11_max = worst(band_frequency, band_s11, largest=True)
+    s11_max, f_s11_max, band_points = worst_s11(frequency, voltage / current, reference, where="pad S11")
 
     # least input conductance
     conductance_ms = (current / voltage).real * 1e3
@@ -40,7 +38,7 @@ def measure_input(table, reference=REFERENCE_OHM):
     )
     re_yin_min, f_re_yin_min = worst(wide_frequency, wide_conductance, largest=False)
 
-    result.note(f"{band_frequency.size} points from 48 to 860 MHz, {wide_frequency.size} from 10 MHz to 20 GHz")
+    result.note(f"{band_points} points from 48 to 860 MHz, {wide_frequency.size} from 10 MHz to 20 GHz")
     result.figure("s11_max_db", s11_max)
     result.figure("f_s11_max_mhz", f_s11_max / 1e6)
     result.figure("re_yin_min_ms", re_yin_min)

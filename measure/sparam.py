@@ -20,6 +20,14 @@ def reflection(impedance, reference=REFERENCE_OHM):
     return skrf.network.z2s(impedance, z0=reference)[:, 0, 0]
 
 
+def worst_s11(frequency, impedance, reference=REFERENCE_OHM, where="ac S11"):
+    """Largest S11 in dB from 48 to 860 MHz, its frequency, and the points in band."""
+    magnitude = np.maximum(np.abs(reflection(impedance, reference)), REFLECTION_FLOOR)
+    band_frequency, band_s11 = in_band(frequency, 20 * np.log10(magnitude), where=where)
+    s11_max, f_s11_max = worst(band_frequency, band_s11, largest=True)
+    return s11_max, f_s11_max, band_frequency.size
+
+
 def measure_sparam(table, reference=REFERENCE_OHM):
     """Figures of an ac.dat table."""
     frequency = check_sweep(real_column(table, "frequency"), "ac")
@@ -34,11 +42,7 @@ def measure_sparam(table, reference=REFERENCE_OHM):
     result = cli.Result()
 
     # input match
-    impedance = vin / iin
-    magnitude = np.maximum(np.abs(reflection(impedance, reference)), REFLECTION_FLOOR)
-    s11_db = 20 * np.log10(magnitude)
-    band_frequency, band_s11 = in_band(frequency, s11_db, where="ac S11")
-    s11_max, f_s11_max = worst(band_frequency, band_s11, largest=True)
+    s11_max, f_s11_max, _ = worst_s11(frequency, vin / iin, reference)
 
     # differential gain
     with np.errstate(divide="ignore"):

@@ -1,4 +1,4 @@
-# Drawn core
+# Drawn cells
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -7,20 +7,21 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout
 layout: build/gds/elbal.gds
 
-# The top script and every file it sources
+# The core's top script and every file it sources
 LAYOUT_SCRIPTS := layout/elbal.tcl layout/procs.tcl layout/elbal_bias.tcl layout/elbal_cg.tcl \
   layout/elbal_cs.tcl layout/elbal_casc.tcl layout/elbal_fb.tcl
+build/gds/elbal.gds: $(LAYOUT_SCRIPTS) $(NETLIST_DIR)/elbal.spice
 
-# Magic writes rppd without EXTBlock (111/0), so extblock.py adds it to the GDS.
+# Draw a cell with its script, then add the layers that Magic leaves out (magic_layers.py).
 # Magic reads stdin after a failing script, hence /dev/null and the check for its closing message.
-build/gds/elbal.gds: $(LAYOUT_SCRIPTS) layout/extblock.py $(NETLIST_DIR)/elbal.spice
-	@echo "layout elbal"
+build/gds/%.gds: layout/%.tcl layout/magic_layers.py
+	@echo "layout $*"
 	@mkdir -p build/layout build/gds
-	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/elbal.tcl \
-	  < /dev/null > build/layout/elbal.log 2>&1
-	@grep -q '^elbal: wrote build/gds/elbal_magic.gds' build/layout/elbal.log || \
-	  { tail -n 20 build/layout/elbal.log; echo "layout/elbal.tcl failed, see build/layout/elbal.log" >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/gds/elbal_magic.gds $@
+	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^$*: wrote build/gds/$*_magic.gds' build/layout/$*.log || \
+	  { tail -n 20 build/layout/$*.log; echo "layout/$*.tcl failed, see build/layout/$*.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/magic_layers.py build/gds/$*_magic.gds $@
 
 # Picture of the drawn core for the README
 KLAYOUT ?= klayout
