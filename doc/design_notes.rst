@@ -454,7 +454,7 @@ The input conductance at 860 MHz is 13.1 mS at slow_hot, 0.2 mS under the plan's
 Gain balance at the crossings
 -----------------------------
 
-The review of the drawn core found the nominal gain imbalance at 0.72 dB at ff, 3.0 V, 85 C with bcs passives, where one of 30 mismatch samples reached 0.95 dB (D1), and asked for 0.4 dB or less at every corner and crossing. That was not reached. On the schematic (nominal, ngspice runs of the built sizes with the benches' source and load) the imbalance runs from -0.43 dB at slow_hot (``outn`` stronger) to +0.58 dB at ff, 3.0 V, 85 C with bcs passives (``outp`` stronger). The spread of about 1 dB has three parts, measured on the core before this stage at ff, 3.0 V, 85 C:
+The review of the drawn core found the nominal gain imbalance at 0.72 dB at ff, 3.0 V, 85 C with bcs passives, where one of 30 mismatch samples reached 0.95 dB (D1), and asked for 0.4 dB or less at every corner and crossing. That was not reached. On the schematic (nominal, ngspice runs of the built sizes with the benches' source and load) the imbalance runs from -0.43 dB at slow_hot (``outn`` stronger) to +0.58 dB at ff, 3.0 V, 85 C with bcs passives (``outp`` stronger). The spread of about 1 dB has three parts, measured on the schematic of the core before this stage at ff, 3.0 V, 85 C:
 
 - The resistor corner. With wcs instead of bcs resistors the imbalance fell from +0.65 to +0.05 dB. Making RL 11% longer alone moved it by -0.10 dB, RINR (which sets the level of ``in`` and so MCG's body effect) by -0.08 dB, and the sink and replica resistors together by -0.09 dB.
 - Temperature. At ff and 3.6 V with wcs passives the imbalance is -0.22 dB at -40 C and +0.01 dB at 85 C (schematic, built sizes).
@@ -533,7 +533,7 @@ Input pad
 
 ``elbal_pad`` is the bond pad and the ESD diodes that a tuner chip puts in front of ``in``. It is a leaf of its own (``xschem/elbal_pad.sch``, ``layout/elbal_pad.tcl``) and is not part of the core's layout. The pad is 84.2 x 84.2 um of TopMetal2 under an 80 x 80 um passivation opening. Two dantenna from ``vss`` to ``in`` and two dpantenna from ``in`` to ``vdd``, each 1.26 x 27.78 um as in the kit's I/O diode cells, sit 11.2 um from the opening, each pair in its own guard ring (ptap on ``vss``, ntap on ``vdd``). One via stack between the pairs joins them to a short TopMetal2 tab. The cell measures 84.2 x 100.7 um (8476 um2).
 
-``signoff run signoff/elbal_pad.toml`` finds no DRC error and an LVS match, and its one row, the capacitance at ``in`` at 860 MHz with ``in`` at 0.85 V (bench ``padcap``), reads 132.4, 133.3 and 131.0 fF at tt, slow_hot and fast_cold against 300 fF. On the schematic the diodes alone give 63.3 fF at tt. The extracted netlist (``signoff extract signoff/elbal_pad.toml elbal_pad``) adds 69.0 fF of wiring on ``in``: 53.6 fF to ``vss`` and 15.5 fF to ``vdd``, of which the pad alone is 33.4 fF and each generated diode's contact Metal1 about 6 fF. The conductance of about 0.2 mS at ``in`` comes from the series resistance in the kit's diode model, not from the layout.
+``signoff run signoff/elbal_pad.toml`` finds no DRC error and an LVS match, and its one row, the capacitance at ``in`` at 860 MHz with ``in`` at 0.85 V (bench ``padcap``), reads 132.4, 133.3 and 131.0 fF at tt, slow_hot and fast_cold against 300 fF, extracted. On the schematic the diodes alone give 63.3 fF at tt. The extracted netlist (``signoff extract signoff/elbal_pad.toml elbal_pad``) adds 69.0 fF of wiring on ``in``: 53.6 fF to ``vss`` and 15.5 fF to ``vdd``, of which the pad alone is 33.4 fF and each generated diode's contact Metal1 about 6 fF. The conductance of about 0.2 mS at ``in`` comes from the series resistance in the kit's diode model, not from the layout.
 
 The ``pad`` bench puts the 75 ohm source, the 1 nF board capacitor, a bond wire (``lbond``, 1 nH, or 3 nH for the real part of Yin and the ring ratio), the extracted pad and the extracted core in series. Its rows are the project's own in ``signoff/elbal.toml``: S11 -8 dB, NF 5.5 dB, the least real part of Yin from 10 MHz to 20 GHz above 0, and the ring ratio 0.1 at 50, 75 and 100 ohm. In the sign-off run S11 behind the pad is -9.74 dB at worst (fast_cold), a little better than at the core's own pin (-9.63 dB), because the bond wire tunes out part of the input capacitance. The noise figure is 4.76 dB at worst (slow_hot). The least real part of Yin always falls at 20 GHz, the top of the sweep, where the bond wire dominates, and with 3 nH it is only 5 to 6 uS above zero at every corner. On the core before this stage, doubling and quadrupling the points per decade moved S11 and the least real part by less than 0.01% (tt, 1 and 3 nH).
 
@@ -632,7 +632,7 @@ The model's gain stays within 0.10 dB of the transistors' at the band edges. Its
      - 9.61 / 9.38
      - 7.57 / 7.97
 
-These figures come from ``make records`` on the built input node (21 minutes). The model's IIP3 reads 0.8 and 2.4 dB low where both figures could be taken, and its IIP2 agrees within 1.7 dB. At 19 of the 35 points one or both third-order sidebands of a 1 MHz pair fall below the records' floor, in the model and, at 500 MHz at tt, in the transistors too, and the records list those points as failed. Before the input node changed, every point was measured. The two sidebands are far from equal, which D6 of the review of the drawn core traces to second-order products at the tone spacing acting through the bias nets. That was not separated here. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. The in-band IIP2 is set by MCS's own second-order current, which the cancelling does not remove (D9).
+These figures come from ``make records`` on the built input node (21 minutes). The model's IIP3 reads 0.8 and 2.4 dB low where both figures could be taken, and its IIP2 agrees within 1.7 dB. At 19 of the 35 points one or both third-order sidebands of a 1 MHz pair fall below the records' floor, in the model and, at 500 MHz at tt, in the transistors too, and the records list those points as failed. Before the input node changed, every point was measured. The two sidebands are far from equal, which D6 of the review of the drawn core points at as second-order products at the tone spacing acting through the bias nets. That was not separated here. On the tt card of an earlier fit, setting the second-order terms of MCG and MCS to zero raised the model's IIP3 at 500 MHz by about 10 dB, while the third-order terms moved it by 0.3 dB, so with these tones most of the third-order product comes from second-order products that mix again. The in-band IIP2 is set by MCS's own second-order current, which the cancelling does not remove (D9).
 
 With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.80 dB at tt while the model, fitted from the unchanged leaves, keeps 18.69 dB, and gain_err_db is 17.6 to 21.6 dB over the corners (the fault's run in the sign-off on a clean clone, extracted).
 
@@ -727,3 +727,6 @@ A mismatch tail that moves with the layout
 
 Drawing the pad
   The kit's diode generator overlaps two devices drawn with ny = 2 and draws broken devices, and its own Via1 over the diode is too narrow for the deck. The pad cell places two one-device cells whose rings share the middle row and draws the Via1 itself. Magic writes dfpad only over the passivation opening, so the TopMetal2 rim around it counted as a pad exit (Pad.fR_TM2). ``layout/magic_layers.py`` widens dfpad over the pad's TopMetal2 after Magic, in the same step that adds EXTBlock over the core's rppd.
+
+Fault patches after the resize
+  The new sizes of MCS, MCG and MCSR sit beside the lines that ``mbld_ratio`` and ``mf_wide_fed`` change, so their context no longer matched and they applied only with fuzz. Both were rewritten against the new files with the same change, and every patch in ``tests/faults/`` applies exactly again.

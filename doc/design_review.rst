@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist. The drawn core had a review of its own (D1 to D9), whose repairs of this stage are covered below; D5 and D6 concern the model and stay with the next stage. The changed input node (CN2, the resized devices and the planted fault ``cn_x``) was read by one more reviewer who had no part in it and got only the specification and the changed plan (N1 to N6).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist. The drawn core had a review of its own (D1 to D9), whose rows below say what this stage did about each. The changed input node (CN2, the resized devices and the planted fault ``cn_x``) was read by one more reviewer who had no part in it and got only the specification and the changed plan (N1 to N6).
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,16 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A figure that moves the wrong way.
      - None. The extracted netlist holds each finger as its own instance, and the kit's hv model gives each instance its own gate resistance and substrate network, so these resistances stand eight times more in parallel than in the schematic. The extracted noise figure is optimistic by that much.
      - ``noise_devices`` on both netlists at tt and slow_hot, with the extracted devices grouped by their nets: MCS accounts for 0.09 of the 0.09 to 0.14 difference in F - 1, MB and MBLD for 0.03.
+   * - D5
+     - The CS leaf's bench held ``x``, so MCS's gate-drain capacitance entered the model as two grounded capacitances and its Miller term was lost.
+     - Misleads a user of the model.
+     - Partly fixed. The fit now keeps the charge between MCS's gate and drain each way, and between ``in`` and ``dcg`` and the source and drain of MA, MB and MBLD. It still takes them with ``x`` held, and the bench prints S11 at 48 and 860 MHz only.
+     - The ``model`` bench at every corner of the sign-off run: S11 at 860 MHz within 0.44 dB and at 48 MHz within 1.2 dB of the extracted transistors. S11 at 200 and 500 MHz is not printed yet.
+   * - D6
+     - The transistors' IM3 sidebands are far apart and the model's IIP3 reads low.
+     - The records understate linearity.
+     - Not addressed in this stage. After the input node changed, one or both IM3 sidebands of the 1 MHz pairs fall below the records' floor at 19 of 35 points, and the records list them as failed.
+     - ``make records``: the model's IIP3 reads 0.8 and 2.4 dB low at the two checks where both figures could be taken.
    * - D7
      - ``make`` and ``.ci/run`` failed where ``python3`` is the distribution's own, which refuses pip.
      - The set-up fails on a fresh machine.

@@ -93,7 +93,7 @@ The same run holds the rows of the project's own, which are not in the locked li
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
 - The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 204 um, and the input looks like 1.48 pF at 860 MHz on the schematic and 1.73 pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
-- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 439 ohm at 1.9 mA here, with a 0.85 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
+- The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 461 ohm at 1.9 mA here, with a 0.89 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
 - N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
 - The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
 - MF is 2.5 um, half the first cut's, because its current lags with the output pole and looks like capacitance at `in`.
