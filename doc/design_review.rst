@@ -186,7 +186,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``make`` and ``.ci/run`` failed where ``python3`` is the distribution's own, which refuses pip.
      - The set-up fails on a fresh machine.
      - The pinned packages go into a virtual environment under ``build/venv``, every post script and the tests run with it, and ``.ci/run`` installs ``python3-venv`` where venv or ensurepip is missing.
-     - ``.ci/run`` on a clean clone with an empty HOME, CI set and a PATH that finds only the distribution's Python (3.13): the virtual environment was made, 277 tests passed, elbal ended in SIGNOFF OPEN with only listed items, and elbal_layout and elbal_pad in SIGNOFF PASS, in 22 min 23 s.
+     - ``.ci/run`` on a clean clone with an empty HOME, CI set and a PATH that finds only the distribution's Python (3.13): the virtual environment was made, 277 tests passed, elbal ended in SIGNOFF OPEN with only listed items, and elbal_layout and elbal_pad in SIGNOFF PASS, in 22 min 23 s. After the last clean-up it passed again with that PATH and with the machine's default one, with identical values.
    * - D8
      - r3_cmc "greater than vmax" warnings on RSINK and RSF in the extracted runs only.
      - Unknown until read.
