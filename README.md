@@ -84,7 +84,7 @@ The same run holds the rows of the project's own, which are not in the locked li
 
 `layout/elbal.tcl` and the block files beside it draw the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 441.5 um (153,310 um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. CPHASE and CN2 stand on the CG side, beside the `in` lead. One ptap ring surrounds the core on `vss`.
 
-`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.61 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes).
+`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.61 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes). `make layout` also writes the core's LEF abstract, `build/lef/elbal.lef`, with each port as a pin on the metal of its label and obstruction over the rest, and this sign-off checks it against the layout.
 
 `elbal_pad` is the input pad: 84 x 84 um of TopMetal2 under an 80 um passivation opening, with two dantenna from `vss` to `in` and two dpantenna from `in` to `vdd` at the sizes of the kit's I/O diode cells, each pair in its guard ring (`xschem/elbal_pad.sch`, `layout/elbal_pad.tcl`, `make pad`). It is not part of the core's layout. `signoff/elbal_pad.toml` checks it alone: zero DRC errors, an LVS match, and its capacitance at `in` at 860 MHz (bench `padcap`, 131 to 133 fF against 300 fF).
 
