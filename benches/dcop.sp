@@ -5,6 +5,10 @@ vdd vsup 0 {vdd}
 rsup vsup vddi 1
 iref vddi iref 100u
 
+* mode pin through 100 ohm, 0 V in the normal mode and vdd in the bypass
+vbyp bypsrc 0 {bypass * vdd}
+rbyp bypsrc byp 100
+
 vs src 0 dc 0
 rs src sig 75
 cboard sig in 1n
@@ -13,7 +17,7 @@ rload outp outn 2k
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref byp vddi 0 elbal
 
 .control
 op

@@ -5,6 +5,10 @@ vdd vsup 0 {vdd}
 rsup vsup vddi 1
 iref vddi iref 100u
 
+* mode pin through 100 ohm, 0 V in the normal mode and vdd in the bypass
+vbyp bypsrc 0 {bypass * vdd}
+rbyp bypsrc byp 100
+
 * 75 ohm source held at 290 K
 * ngspice takes a resistor's own temp as an offset from tnom (27 C), so -10.15 gives 290 K.
 * The post script checks that temperature from the source's own noise.
@@ -17,7 +21,7 @@ rload outp outn 2k noisy=0
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref byp vddi 0 elbal
 
 .control
 set wr_singlescale

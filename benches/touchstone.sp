@@ -5,6 +5,10 @@ vdd vsup 0 {vdd}
 rsup vsup vddi 1
 iref vddi iref 100u
 
+* mode pin through 100 ohm, 0 V in the normal mode and vdd in the bypass
+vbyp bypsrc 0 {bypass * vdd}
+rbyp bypsrc byp 100
+
 * 75 ohm ports behind DC blocks
 * The 1 uF blocks leave every pin at its own DC level. Port voltages are taken
 * at the pins, behind the blocks, so the blocks drop out of S.
@@ -20,7 +24,7 @@ vp3 src3 0 dc 0 ac 0
 rp3 src3 port3 75
 cp3 port3 outn 1u
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref byp vddi 0 elbal
 
 .control
 set wr_singlescale

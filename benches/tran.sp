@@ -6,6 +6,10 @@ vdd vsup 0 pwl(0 0 100n {vdd})
 rsup vsup vddi 1
 iref vddi iref pwl(0 0 100n 100u)
 
+* mode pin through 100 ohm, ramping with the supply
+vbyp bypsrc 0 pwl(0 0 100n {bypass * vdd})
+rbyp bypsrc byp 100
+
 * 75 ohm source, -40 dBm available from 3 us, board coupling capacitor
 vs src 0 dc 0 sin(0 7.746m 500meg 3u)
 rs src sig 75
@@ -16,7 +20,7 @@ rload outp outn 2k
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref byp vddi 0 elbal
 
 .save v(in) v(outp) v(outn) v(vsup) v(vddi) v(xdut.dbld) i(vdd)
 

@@ -7,6 +7,10 @@ vdd vsup 0 {vdd}
 rsup vsup vddi 1
 iref vddi iref 100u
 
+* mode pin through 100 ohm, 0 V in the normal mode and vdd in the bypass
+vbyp bypsrc 0 {bypass * vdd}
+rbyp bypsrc byp 100
+
 * two tones in series behind 75 ohm, from the operating point
 vs1 src mid dc 0 sin(0 {amp} {fc - spacing / 2} 0)
 vs2 mid 0 dc 0 sin(0 {amp} {fc + spacing / 2} 0)
@@ -18,7 +22,7 @@ rload outp outn 2k
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref byp vddi 0 elbal
 
 .control
 set wr_singlescale

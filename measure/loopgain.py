@@ -219,7 +219,7 @@ rload outp outn 2k
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 
-xdut in outp outn iref vddi 0 elbal
+xdut in outp outn iref 0 vddi 0 elbal
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 # Leaf netlists
 
-LEAVES := elbal_cg elbal_cs elbal_fb elbal_casc elbal_bias
+LEAVES := elbal_cg elbal_cs elbal_fb elbal_casc elbal_bias elbal_steer elbal_drv
 
 NETLIST_DIR := build/netlist
 LEAF_NETLISTS := $(LEAVES:%=$(NETLIST_DIR)/%.spice)

@@ -483,7 +483,7 @@ def fit_and_compare():
     (leaves.folder / "elbal_model.spice").write_text(f"* Elbal model card, corner {corner}, fitted by model/extract.py\n{card}\n")
     osdi = compile_model(leaves.folder)
     model = gain_and_noise(leaves.folder, "gain_model", f"nlna in outp outn iref vddi 0 elbal_model\n{card}", leaves.header, None, osdi)
-    transistors = gain_and_noise(leaves.folder, "gain_transistors", "xdut in outp outn iref vddi 0 elbal", leaves.header, leaves.netlist)
+    transistors = gain_and_noise(leaves.folder, "gain_transistors", "xdut in outp outn iref 0 vddi 0 elbal", leaves.header, leaves.netlist)
     return values, model, transistors
 
 

@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 CORE = CASES / "loop_core.spice"
 
 FLAT = """* extracted core
-.subckt elbal in outp outn iref vdd vss
+.subckt elbal in outp outn iref byp vdd vss
 X3 in xfb_gf vdd vss sg13_hv_nmos ad=0.85p pd=5.68u as=0.85p ps=5.68u w=2.5u l=0.45u
 X7 in xfb_gfd in vss sg13_hv_nmos ad=0.85p pd=5.68u w=2.5u l=0.45u
 X9 outn xfb_gfd cap_cmim l=20u w=20u

@@ -212,7 +212,7 @@ def test_wiring(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join([
         "* elbal, extracted by Magic",
-        ".subckt elbal in outp outn iref vdd vss",
+        ".subckt elbal in outp outn iref byp vdd vss",
         "X0 dcg vg_cg in vss sg13_hv_nmos w=8u l=0.45u",
         "Cw0 in vss 40f",
         "Cw1 dcg in 30f",

@@ -48,7 +48,7 @@ def test_junction_areas_in_simulated_devices(tmp_path):
 vdd vdd 0 3.3
 iref vdd iref 100u
 vin in 0 0.78
-xdut in outp outn iref vdd 0 elbal
+xdut in outp outn iref 0 vdd 0 elbal
 .control
 op
 show n.xdut.xcs.xmcs[1].nsg13_hv_nmos : as ad ps pd

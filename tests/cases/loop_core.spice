@@ -29,7 +29,7 @@ XMCG dcg vg_cg in vss sg13_hv_nmos w=8.5u l=0.45u ng=1 m=1
 XCN2 in dcg cap_cmim w=0.4u l=0.4u m=1
 .ends elbal_cg
 
-.subckt elbal in outp outn iref vdd vss
+.subckt elbal in outp outn iref byp vdd vss
 rin in vss 50
 ecg outp vss in vss 4
 ecs outn vss in vss -4

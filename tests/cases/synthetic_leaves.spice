@@ -95,7 +95,7 @@ eb nb vss x vss -1
 cdsb nb outn 150f
 .ends
 
-.subckt elbal in outp outn iref vdd vss
+.subckt elbal in outp outn iref byp vdd vss
 xcg in dcg vg_cg vb_sink vss elbal_cg
 xcs in x dbld vg_cs vb_casn vss elbal_cs
 xfb outp outn in vg_f vdd vss elbal_fb

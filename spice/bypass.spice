@@ -1,0 +1,2 @@
+* Bypass mode: byp held at vdd
+.param bypass=1
