@@ -210,6 +210,33 @@ proc core_nmos {cell size} {
     survey $cell
 }
 
+# Draw a core pmos, note its finger count and survey it
+# Its guard ring lies in the NWell margin, 0.77 um inside the cell's edge, where an nmos ring lies 0.5 um inside.
+proc core_pmos {cell size} {
+    device sg13_hv_pmos $cell [dict merge $size {guard 1 conn_gates 1 viasrc 90 viadrn 90}]
+    dict set ::fingers $cell [dict get $size nf]
+    survey $cell
+}
+
+# Via1 and via2 at x on the thin Metal1 gate bar of a long device, the bar at y on side 1 (top) or -1
+# The Metal1 pad grows toward the channel, because the guard ring lies only 0.21 um beyond the bar.
+proc long_gate_via {x y side} {
+    set inner [expr {$y - $side * 0.17}]
+    set outer [expr {$y + $side * 0.08}]
+    rect m1 [expr {$x - 0.25}] [expr {min($inner, $outer)}] [expr {$x + 0.25}] [expr {max($inner, $outer)}]
+    set centre [expr {$y - $side * 0.045}]
+    rect via1 [expr {$x - 0.1}] [expr {$centre - 0.1}] [expr {$x + 0.1}] [expr {$centre + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$centre - 0.2}] [expr {$x + 0.2}] [expr {$centre + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$centre - 0.1}] [expr {$x + 0.1}] [expr {$centre + 0.1}]
+    rect m3 [expr {$x - 0.3}] [expr {$centre - 0.3}] [expr {$x + 0.3}] [expr {$centre + 0.3}]
+    return $centre
+}
+
+# Metal2 pad over the short strip of a narrow device, which alone misses the Metal2 area rule (M2.d)
+proc strip_pad {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+}
+
 # Draw a core rppd, note its width and survey it
 proc core_resistor {cell size} {
     device rppd $cell [dict merge $size {bar 0}]
