@@ -2,7 +2,8 @@
 
 # Load the shared procedures and the blocks
 set layout_dir [file dirname [file normalize [info script]]]
-foreach file {procs.tcl elbal_bias.tcl elbal_cg.tcl elbal_cs.tcl elbal_casc.tcl elbal_fb.tcl} {
+foreach file {procs.tcl elbal_bias.tcl elbal_cg.tcl elbal_cs.tcl elbal_casc.tcl elbal_fb.tcl \
+              elbal_steer.tcl elbal_drv.tcl} {
     source [file join $layout_dir $file]
 }
 
@@ -25,6 +26,8 @@ cg_devices
 cs_devices
 cascode_devices
 feedback_devices
+steer_devices
+drv_devices
 
 # Common geometry
 set axis [expr {$bias_x + 175}]
@@ -33,12 +36,17 @@ set channel_top [expr {$stub_top + 19}]
 set cin_half [expr {[dict get $cin_size w] / 2.0 + 0.6}]
 set cin_y [expr {$channel_top + 2 + $cin_half}]
 set band_y [expr {$channel_top + 4 + 2 * $cin_half + 4}]
+
+# Steering band between the CG and CS rows and the cascode row, its gate switches under it on the axis
+set steer_y [expr {$band_y + 46.6}]
+set steer_top [expr {$steer_y + 48.2}]
+
 set cascode_pitch 8
 set cascode_half 0
 foreach cell {elbal_ma elbal_mb elbal_mbld} {
     set cascode_half [expr {max($cascode_half, [lindex [half $cell] 1])}]
 }
-set cascode_y [expr {$band_y + 54 + $cascode_half}]
+set cascode_y [expr {$steer_top + 9.5 + $cascode_half}]
 set load_y [expr {$cascode_y + $cascode_half + 14.7}]
 set rail_y [expr {$load_y + 7}]
 set ring_top [expr {$load_y + 16}]
@@ -115,6 +123,19 @@ proc in_leads {} {
     }
 }
 
+# Driver outputs to the steering inputs, each on its own Metal3 track, and byp in from the left edge
+proc bypass_wiring {pins} {
+    foreach {output input} {byp_off byp_off byp_on byp_on} {
+        lassign [dict get $pins $output] x top
+        lassign [dict get $::steer_inputs $input] end y
+        rect m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] $top
+        rect via3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$end + 0.5}] [expr {$y + 0.5}]
+    }
+    lassign [dict get $pins byp] x y
+    rect m3 [expr {$::bias_x - 8.18}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.3}]
+}
+
 # Substrate ring around the whole core, on vss
 proc substrate_ring {} {
     global bias_x bias_y bias_W ring_top
@@ -143,6 +164,9 @@ cg_group
 cs_group
 cascode_group
 feedback_group
+steer_group
+set drv_pins [drv_group [ax -98] [expr {$steer_y + 32}] [expr {$band_y + 47}] [ax -71]]
+bypass_wiring $drv_pins
 substrate_ring
 
 # Label the ports
@@ -152,6 +176,8 @@ port_label outp m3 [ax -30] [expr {$out_bus - 0.6}] [ax -28] [expr {$out_bus + 0
 port_label outn m3 [ax 28] [expr {$out_bus - 0.6}] [ax 30] [expr {$out_bus + 0.6}]
 port_label iref m3 [expr {$bias_x + 9.5}] [expr {$stub_top + 2}] [expr {$bias_x + 10.5}] [expr {$stub_top + 3}]
 port_label vdd m3 [ax 100] $rail_y [ax 102] [expr {$rail_y + 4}]
+set byp_y [lindex [dict get $drv_pins byp] 1]
+port_label byp m3 [expr {$bias_x - 8}] [expr {$byp_y - 0.3}] [expr {$bias_x - 7}] [expr {$byp_y + 0.3}]
 port_label vss m4 [ax 140] [expr {$stub_top + 2}] [ax 142] [expr {$stub_top + 6}]
 
 # Save and write GDS

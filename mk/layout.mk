@@ -9,7 +9,7 @@ layout: build/gds/elbal.gds build/lef/elbal.lef
 
 # The core's top script and every file it sources
 LAYOUT_SCRIPTS := layout/elbal.tcl layout/procs.tcl layout/elbal_bias.tcl layout/elbal_cg.tcl \
-  layout/elbal_cs.tcl layout/elbal_casc.tcl layout/elbal_fb.tcl
+  layout/elbal_cs.tcl layout/elbal_casc.tcl layout/elbal_fb.tcl layout/elbal_steer.tcl layout/elbal_drv.tcl
 build/gds/elbal.gds: $(LAYOUT_SCRIPTS) $(NETLIST_DIR)/elbal.spice
 
 # Draw a cell with its script, then add the layers that Magic leaves out (magic_layers.py).
