@@ -138,7 +138,7 @@ Two-tone intermodulation is recorded with the model at every corner by ``make re
 
 With tones 1 MHz apart, the model's IIP3 lies between 4.3 dBm (fast_cold, 500 MHz) and 5.4 dBm (tt) where it could be taken, and its IIP2 from the difference product between 1.3 and 4.2 dBm. At 19 of the 35 points of the records one or both third-order sidebands of a 1 MHz pair fall below the records' floor, at slow_hot and slow_cold below 500 MHz in both, so no IIP3 is given there and the records list those points as failed. The two sidebands are far from equal, as the review of the drawn core found for the transistors. Three two-tone runs of the extracted transistors check the model. With the tones at 300 and 500 MHz at tt the transistors give 9.3 dBm of IIP3, and at 860 MHz at fast_cold 6.8 dBm, so the model reads 0.8 and 2.4 dB low there. At 500 MHz at tt both third-order sidebands of the transistors fall below the floor. The model's IIP2 agrees with the transistors' within 1.7 dB at every check.
 
-The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz read about +26 dBm instead of +8 dBm in the review of the drawn core (transistors, extracted, tt). A wider MCS at a lower overdrive would raise IIP2, at the cost of input capacitance. With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
+The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz read about +26 dBm instead of +8 dBm in the review of the drawn core (transistors, extracted, tt). IIP2 rises as MCS runs at a higher overdrive, because a square-law device's second-order current falls against its transconductance as its overdrive rises. A narrower MCS at the same current therefore raises IIP2 and lowers the input capacitance, at the cost of gain and noise. The input-node attempts of the design notes show this on the schematic: +7.65 dBm for the reference, +7.89 dBm for the built core and +8.31 dBm for the narrowest MCS (``twotone`` at tt, tones at 300 and 500 MHz, product at 200 MHz). With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
 
 Typical curves
 --------------

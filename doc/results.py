@@ -12,15 +12,23 @@ from measure import values  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 RUN = ROOT / "build/signoff/elbal/spec/values.csv"
+BYPASS_RUN = ROOT / "build/signoff/elbal_bypass/spec/values.csv"
 README = ROOT / "README.md"
 TABLE = ROOT / "doc/results.rst"
 OWN_TABLE = ROOT / "doc/results_own.rst"
+BYPASS_TABLE = ROOT / "doc/results_bypass.rst"
+MODES_TABLE = ROOT / "doc/results_modes.rst"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 START = "<!-- results: written by doc/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 OWN_START = "<!-- own rows: written by doc/results.py, do not edit by hand -->"
 OWN_END = "<!-- end of own rows -->"
+BYPASS_START = "<!-- bypass rows: written by doc/results.py, do not edit by hand -->"
+BYPASS_END = "<!-- end of bypass rows -->"
+MODES_START = "<!-- both modes: written by doc/results.py, do not edit by hand -->"
+MODES_END = "<!-- end of both modes -->"
 RUN_NAME = "signoff run signoff/elbal.toml (make test), extracted core"
+BYPASS_RUN_NAME = "signoff run signoff/elbal_bypass.toml (make test), extracted core"
 
 # row, parameter, conditions, limit, digits
 ROWS = (
@@ -43,9 +51,35 @@ OWN_ROWS = (
     ("pad_ring", "Ring ratio behind the pad", "1 and 3 nH, source 50, 75 and 100 ohm", "0.1 max", 4),
     ("mf_loop_gain", "Return ratio of the MF and CN2 loops", "largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm", "0.5 max", 3),
 )
+# Rows of the bypass configuration, byp high
+BYPASS_ROWS = (
+    ("step_48", "Gain step at 48 MHz", "normal minus bypass", "12 to 15 dB", 2),
+    ("step_500", "Gain step at 500 MHz", "normal minus bypass", "12 to 15 dB", 2),
+    ("step_860", "Gain step at 860 MHz", "normal minus bypass", "12 to 15 dB", 2),
+    ("step_flatness", "Spread of the gain step", "largest minus least of the three", "1.5 dB max", 2),
+    ("s11_bypass", "S11 against 75 ohm", "largest from 48 to 860 MHz", "-8 dB max", 2),
+    ("nf_bypass", "Noise figure", "largest from 48 to 860 MHz, source at 290 K", "21 dB max", 2),
+    ("gain_imbalance_bypass", "Gain imbalance", "860 MHz, 30 mismatch samples a corner", "1 dB max", 2),
+    ("phase_imbalance_bypass", "Phase error from 180 degrees", "860 MHz, 30 mismatch samples a corner", "5 deg max", 2),
+    ("ip1db_bypass", "Input 1 dB compression point", "500 MHz, levels held five time constants", "5 dBm min", 1),
+    ("in_dc_shift", "Change of the DC level of in", "between the two modes", "10 mV max", 2),
+    ("mode_change", "Settling after each edge of byp", "outputs 1 us after the edge against their new amplitude", "0.5 dB max", 2),
+    ("mode_latch", "Return to the normal mode", "outputs at the end against their first amplitude", "0.5 dB max", 3),
+)
+# Both modes side by side: parameter, normal row, bypass row, worst end, unit
+MODES = (
+    ("Noise figure, largest from 48 to 860 MHz", "nf", "nf_bypass", "max", "dB"),
+    ("S11, largest from 48 to 860 MHz", "s11", "s11_bypass", "max", "dB"),
+    ("Gain imbalance at 860 MHz, with mismatch", "gain_imbalance", "gain_imbalance_bypass", "max", "dB"),
+    ("Phase error at 860 MHz, with mismatch", "phase_imbalance", "phase_imbalance_bypass", "max", "deg"),
+    ("Input 1 dB compression point at 500 MHz", "ip1db", "ip1db_bypass", "min", "dBm"),
+)
 UNITS = {"pad_s11": "dB", "pad_nf": "dB", "pad_re_yin": "mS", "pad_ring": "", "mf_loop_gain": "",
          "gain": "dB", "function": "dB", "nf": "dB", "s11": "dB", "gain_imbalance": "dB",
-         "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB"}
+         "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB",
+         "step_48": "dB", "step_500": "dB", "step_860": "dB", "step_flatness": "dB", "s11_bypass": "dB",
+         "nf_bypass": "dB", "gain_imbalance_bypass": "dB", "phase_imbalance_bypass": "deg",
+         "ip1db_bypass": "dBm", "in_dc_shift": "mV", "mode_change": "dB", "mode_latch": "dB"}
 
 
 class ResultsError(MeasureError):
@@ -98,14 +132,46 @@ def table_rows(values, rows=ROWS):
     return lines
 
 
+def mode_rows(normal, bypass):
+    """Both modes side by side as (parameter, normal typ, normal worst, bypass typ, bypass worst, unit)."""
+    lines = []
+    for parameter, normal_row, bypass_row, end, unit in MODES:
+        line = [parameter]
+        for values, row in ((normal, normal_row), (bypass, bypass_row)):
+            if row not in values:
+                raise ResultsError(f"row {row} is missing from the run")
+            figures = summary(values[row], row)
+            line += [f"{figures['typ']:.2f}", f"{figures[end]:.2f}"]
+        lines.append(tuple(line + [unit]))
+    return lines
+
+
+def mode_markdown(lines):
+    text = ["| Parameter | Normal typ | Normal worst | Bypass typ | Bypass worst | Unit |", "|---|---|---|---|---|---|"]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def mode_restructured(lines):
+    text = [".. Written by doc/results.py from the values of " + RUN_NAME + " and " + BYPASS_RUN_NAME
+            + "; do not edit by hand.", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 36 12 12 12 12 6", "",
+            "   * - Parameter", "     - Normal typ", "     - Normal worst", "     - Bypass typ", "     - Bypass worst",
+            "     - Unit"]
+    for line in lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {field}" for field in line[1:]]
+    return "\n".join(text) + "\n"
+
+
 def markdown(lines):
     text = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit |", "|---|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(text)
 
 
-def restructured(lines):
-    text = [".. Written by doc/results.py from the values of " + RUN_NAME + "; do not edit by hand.", "",
+def restructured(lines, run_name=RUN_NAME):
+    text = [".. Written by doc/results.py from the values of " + run_name + "; do not edit by hand.", "",
             ".. list-table::", "   :header-rows: 1", "   :widths: 22 30 8 8 8 6 10", "",
             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Limit"]
     for line in lines:
@@ -124,17 +190,27 @@ def replace_block(text, block, start=START, end=END):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = Path(argv[0]) if argv else RUN
+    bypass_run = Path(argv[1]) if len(argv) > 1 else BYPASS_RUN
     try:
-        print(f"results: reading {run}")
+        print(f"results: reading {run} and {bypass_run}")
         values = read_values(run)
+        bypass = read_values(bypass_run)
         lines = table_rows(values)
         own_lines = table_rows(values, OWN_ROWS)
+        bypass_lines = table_rows(bypass, BYPASS_ROWS)
+        modes = mode_rows(values, bypass)
         TABLE.write_text(restructured(lines))
         print(f"results: wrote {TABLE.relative_to(ROOT)}")
         OWN_TABLE.write_text(restructured(own_lines))
         print(f"results: wrote {OWN_TABLE.relative_to(ROOT)}")
+        BYPASS_TABLE.write_text(restructured(bypass_lines, BYPASS_RUN_NAME))
+        print(f"results: wrote {BYPASS_TABLE.relative_to(ROOT)}")
+        MODES_TABLE.write_text(mode_restructured(modes))
+        print(f"results: wrote {MODES_TABLE.relative_to(ROOT)}")
         text = replace_block(README.read_text(), markdown(lines))
-        README.write_text(replace_block(text, markdown(own_lines), OWN_START, OWN_END))
+        text = replace_block(text, markdown(own_lines), OWN_START, OWN_END)
+        text = replace_block(text, markdown(bypass_lines), BYPASS_START, BYPASS_END)
+        README.write_text(replace_block(text, mode_markdown(modes), MODES_START, MODES_END))
         print(f"results: wrote the tables of {README.relative_to(ROOT)}")
     except MeasureError as error:
         print(f"results: error: {error}", file=sys.stderr)

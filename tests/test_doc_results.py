@@ -115,3 +115,49 @@ def test_own_block_markers():
     text = f"{results.START}\nx\n{results.END}\n{results.OWN_START}\nold\n{results.OWN_END}\n"
     done = results.replace_block(text, "| b |", results.OWN_START, results.OWN_END)
     assert done == f"{results.START}\nx\n{results.END}\n{results.OWN_START}\n| b |\n{results.OWN_END}\n"
+
+
+def bypass_run():
+    rows = []
+    for row, *_ in results.BYPASS_ROWS:
+        for index, corner in enumerate(CORNERS):
+            if row in ("gain_imbalance_bypass", "phase_imbalance_bypass"):
+                rows += [(row, f"{corner} sample {sample}", 0.2 * sample + index) for sample in (1, 2, 3)]
+            else:
+                rows.append((row, corner, 5.0 + index))
+    return rows
+
+
+def test_bypass_rows(tmp_path):
+    values = results.read_values(write_values(tmp_path / "bypass.csv", bypass_run()))
+    lines = {line[0]: line for line in results.table_rows(values, results.BYPASS_ROWS)}
+    assert lines["Gain step at 500 MHz"][2:5] == ("5.00", "5.00", "8.00")
+    assert lines["Gain imbalance"][2:5] == ("0.20", "0.40", "3.60")
+
+
+def test_missing_bypass_row_fails(tmp_path):
+    rows = [row for row in bypass_run() if row[0] != "mode_change"]
+    values = results.read_values(write_values(tmp_path / "bypass.csv", rows))
+    with pytest.raises(results.ResultsError, match="mode_change"):
+        results.table_rows(values, results.BYPASS_ROWS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_modes_take_the_worst_end(tmp_path, order):
+    normal = results.read_values(write_values(tmp_path / "normal.csv", full_run()))
+    rows = [row for row in bypass_run() if row[0] not in ("ip1db_bypass", "nf_bypass")]
+    rows += [("ip1db_bypass", corner, value) for corner, value in zip(CORNERS, (6.5, 5.2, 7.1, 6.0)[::order])]
+    rows += [("nf_bypass", corner, value) for corner, value in zip(CORNERS, (13.1, 14.2, 12.8, 13.5)[::order])]
+    bypass = results.read_values(write_values(tmp_path / "bypass.csv", rows))
+    lines = {line[0]: line for line in results.mode_rows(normal, bypass)}
+    compression = lines["Input 1 dB compression point at 500 MHz"]
+    assert compression[3:5] == (f"{(6.5, 6.0)[order < 0]:.2f}", "5.20")
+    noise = lines["Noise figure, largest from 48 to 860 MHz"]
+    assert noise[4] == "14.20"
+    assert noise[1:3] == ("10.00", "13.00")
+
+
+def test_modes_need_both_runs(tmp_path):
+    normal = results.read_values(write_values(tmp_path / "normal.csv", full_run()))
+    with pytest.raises(results.ResultsError, match="nf_bypass"):
+        results.mode_rows(normal, {})
