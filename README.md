@@ -120,7 +120,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `sparam` | AC, 10 MHz to 3 GHz | gain_min_db, s11_max_db |
 | `noise` | .noise, source at 290 K, load noiseless | nf_max_db |
 | `balance` | AC at 860 MHz, with mismatch | gain_imb_db, phase_err_deg |
-| `p1db` | transients at 500 MHz from -40 to 0 dBm | ip1db_dbm |
+| `p1db` | command: 60 ns transients at 500 MHz from -40 dBm upwards, each from the operating point, until one is compressed by 1 dB, then a staircase from the operating point with two levels 2 dB apart near that point (more runs if they miss it), each held for 1.65 us (five time constants of the board capacitor) and measured in its last two 40 ns windows, on a netlist whose parallel MOS fingers are merged. No figure unless the mean of `in` and the gain of those windows agree within 1 mV and 0.01 dB. Runs in the bypass configuration too | ip1db_dbm, gain_ss_db, outp_compression_db and outn_compression_db (each output alone at the 1 dB point), mean_in_v, margin_ma_v, margin_msink_v and margin_mcg_v (least Vds - Vdsat, schematic only), ip1db_sweep_dbm (the sweep's own) |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
 | `step` | bypass configuration: AC from 10 MHz to 3 GHz in the normal mode, then in the bypass | step_48_db, step_500_db, step_860_db (normal gain less bypass gain), step_spread_db, the bypass's s11_max_db, gain_min_db, c_in_860_pf and g_in_860_ms, c_in_860_normal_pf |
 | `modeswitch` | bypass configuration: operating point in each mode, then a transient from the normal operating point with a -30 dBm tone at 500 MHz while `byp` rises at 0.1 us and falls at 1.8 us | in_dc_normal_v, in_dc_bypass_v, in_dc_shift_mv, settle_err_max_db (1 us after each edge against the end of that mode), latch_err_db (end of the run against its start), step_tran_db (differential gain referred to `in`), power_normal_mw, power_bypass_mw |
