@@ -123,7 +123,7 @@ The leaves are xschem schematics in `xschem/`, and the top level `spice/elbal.sp
 | `p1db` | command: 60 ns transients at 500 MHz from -40 dBm upwards, each from the operating point, until one is compressed by 1 dB, then a staircase from the operating point with two levels 2 dB apart near that point (more runs if they miss it), each held for 1.65 us (five time constants of the board capacitor) and measured in its last two 40 ns windows, on a netlist whose parallel MOS fingers are merged. No figure unless the mean of `in` and the gain of those windows agree within 1 mV and 0.01 dB. Runs in the bypass configuration too | ip1db_dbm, gain_ss_db, outp_compression_db and outn_compression_db (each output alone at the 1 dB point), mean_in_v, margin_ma_v, margin_msink_v and margin_mcg_v (least Vds - Vdsat, schematic only), ip1db_sweep_dbm (the sweep's own) |
 | `stab` | transients with and without a 20 mV, 200 ps pulse, source 50, 75 and 100 ohm | ring_ratio |
 | `step` | bypass configuration: AC from 10 MHz to 3 GHz in the normal mode, then in the bypass | step_48_db, step_500_db, step_860_db (normal gain less bypass gain), step_spread_db, the bypass's s11_max_db, gain_min_db, c_in_860_pf and g_in_860_ms, c_in_860_normal_pf |
-| `modeswitch` | bypass configuration: operating point in each mode, then a transient from the normal operating point with a -30 dBm tone at 500 MHz while `byp` rises at 0.1 us and falls at 1.8 us | in_dc_normal_v, in_dc_bypass_v, in_dc_shift_mv, settle_err_max_db (1 us after each edge against the end of that mode), latch_err_db (end of the run against its start), step_tran_db (differential gain referred to `in`), power_normal_mw, power_bypass_mw |
+| `modeswitch` | command, bypass configuration: on the netlist with its parallel MOS fingers merged, as for `p1db`, the operating point in each mode, then a transient from the normal operating point with a -30 dBm tone at 500 MHz while `byp` rises at 0.1 us and falls at 1.8 us | in_dc_normal_v, in_dc_bypass_v, in_dc_shift_mv, settle_err_max_db (1 us after each edge against the end of that mode), latch_err_db (end of the run against its start), step_tran_db (differential gain referred to `in`), power_normal_mw, power_bypass_mw |
 | `pad` | the core behind the extracted pad `elbal_pad` and a bond wire (`lbond`, 1 nH): AC from 10 MHz to 20 GHz, .noise, and the transients of `stab` | s11_max_db, nf_max_db, re_yin_min_ms, ring_ratio |
 | `loop` | command: AC from 10 MHz to 20 GHz of the core as it is, without CF, and without CF and CN2, source 50, 75 and 100 ohm | loop_gain_max, loop_gain_max_hz, loop_gain_500mhz (both loops), mf_loop_gain_max, mf_loop_gain_max_hz, mf_loop_gain_500mhz (MF alone) |
 | `model` | command: each leaf on its own bench, the fit, the model and the extracted core at 500 MHz | gain_err_db, and the model's and the transistors' gain, S11, balance and noise figure for comparison |
