@@ -350,14 +350,20 @@ def read_stairs(folder, run):
     return read_table(folder / plan_name), read_table(folder / record_name)
 
 
-def measure_folder(folder):
-    """Sweep and every staircase run that a p1db run left in folder."""
-    sweep = measure_sweep(*read_records(folder))
+def measure_runs(folder):
+    """Levels of every staircase run that a p1db run left in folder."""
     runs = []
     while (folder / stairs_names(len(runs) + 1)[0]).exists():
         runs.append(measure_stairs(*read_stairs(folder, len(runs) + 1), run=len(runs) + 1))
     if not runs:
         raise MeasureError(f"{folder / stairs_names(1)[0]}: file not found; no staircase run")
+    return runs
+
+
+def measure_folder(folder):
+    """Sweep and every staircase run that a p1db run left in folder."""
+    sweep = measure_sweep(*read_records(folder))
+    runs = measure_runs(folder)
     result = report(sweep, runs)
     result.notes[:0] = sweep[2] + level_notes(runs)
     return result

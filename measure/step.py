@@ -31,6 +31,13 @@ def gain_at(table, frequency, mode):
     return value_at(real_column(table, "frequency"), gain_db, frequency, f"{mode} gain")
 
 
+def step_at(normal, bypass, frequency):
+    """Normal and bypass gain in dB at `frequency` and the step between them."""
+    normal_gain = gain_at(normal, frequency, "normal")
+    bypass_gain = gain_at(bypass, frequency, "bypass")
+    return normal_gain, bypass_gain, normal_gain - bypass_gain
+
+
 def measure_step(normal, bypass):
     """Figures of the step_normal.dat and step_bypass.dat tables."""
     result = cli.Result()
@@ -42,9 +49,8 @@ def measure_step(normal, bypass):
     # take the step at each frequency
     steps = []
     for frequency in STEP_FREQUENCIES_HZ:
-        normal_gain = gain_at(normal, frequency, "normal")
-        bypass_gain = gain_at(bypass, frequency, "bypass")
-        steps.append(normal_gain - bypass_gain)
+        normal_gain, bypass_gain, step = step_at(normal, bypass, frequency)
+        steps.append(step)
         result.note(
             f"{frequency / 1e6:g} MHz: normal {normal_gain:.4f} dB,"
             f" bypass {bypass_gain:.4f} dB"
