@@ -13,24 +13,31 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
+from matplotlib.ticker import NullFormatter
 from matplotlib.transforms import blended_transform_factory
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.band import BAND_HIGH_HZ, BAND_LOW_HZ  # noqa: E402
 from measure.errors import MeasureError, TableError  # noqa: E402
 from measure.noise import noise_factor  # noqa: E402
 from measure.p1db import (  # noqa: E402
-    available_dbm,
-    compression_point,
-    differential_amplitude,
+    COMPRESSION_DB,
+    large_levels,
+    measure_runs,
+    measure_sweep,
     read_records,
+    report,
+    sweep_gains,
 )
 from measure.sparam import reflection  # noqa: E402
-from measure.table import read_table  # noqa: E402
+from measure.step import STEP_FREQUENCIES_HZ, measure_step, step_at  # noqa: E402
+from measure.table import read_table, real_column  # noqa: E402
 from measure.values import read_values, value_of  # noqa: E402
 
 RUN = ROOT / "build/signoff/elbal/spec"
+BYPASS_RUN = ROOT / "build/signoff/elbal_bypass/spec"
 RECORDS = ROOT / "doc/records.csv"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 STYLE = {"tt": dict(color="black", linewidth=2.0), "slow_hot": dict(color="tab:red"),
@@ -42,12 +49,14 @@ SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
 BALANCE = {"gain_imbalance": ("Gain imbalance (dB)", "dB", 1.0),
            "phase_imbalance": ("Phase error (deg)", "deg", 5.0)}
 
-# Keep these at the defaults of measure.p1db, which the p1db bench runs without options.
-P1DB_FREQ = 500e6
-P1DB_START = 20e-9
-P1DB_CYCLES = 20
-P1DB_LIMIT = -22.0
+# Rows, limits and plots of the compression point in each mode
+COMPRESSION_MODES = (
+    dict(mode="normal", title="normal mode", row="ip1db", limit=-22.0, out="elbal_p1db.png"),
+    dict(mode="bypass", title="bypass", row="ip1db_bypass", limit=5.0, out="elbal_p1db_bypass.png"),
+)
 P1DB_TOLERANCE = 0.01
+STEP_WINDOW = (12.0, 15.0)
+STEP_ROW = "step_500"
 
 RECORD_COLUMNS = ["corner", "source", "frequency_mhz", "spacing_mhz", "tone_dbm", "iip3_dbm",
                   "iip2_sum_dbm", "iip2_diff_dbm", "status"]
@@ -105,37 +114,52 @@ def signoff_figure(rows, name, corner, path):
 
 
 def compression_curve(folder):
-    """Available input (dBm), differential output (dBV peak), small-signal gain and P1dB."""
+    """Quick sweep, settled levels and settled 1 dB point of one p1db folder."""
     amplitudes, records = read_records(folder)
-    outputs = np.array([
-        differential_amplitude(table, P1DB_FREQ, P1DB_START, P1DB_CYCLES, str(table.path))
-        for table in records
-    ])
-    if not np.all(outputs > 0):
-        raise MeasureError(f"{folder}: a level has no differential output")
-    levels = np.array([available_dbm(amplitude) for amplitude in amplitudes])
-    gains = 20 * np.log10(outputs / amplitudes)
-    return dict(levels=levels, output=20 * np.log10(outputs), gain=gains[0],
-                p1db=compression_point(levels, gains))
+    sweep = measure_sweep(amplitudes, records)
+    sweep_dbm, sweep_gain = sweep_gains(amplitudes, records)
+    runs = measure_runs(folder)
+    figures = report(sweep, runs).figures
+    return dict(sweep_dbm=np.array(sweep_dbm), sweep_compression=np.array(sweep_gain) - sweep_gain[0],
+                rough=figures["ip1db_sweep_dbm"], levels=large_levels(runs), runs=len(runs),
+                p1db=figures["ip1db_dbm"], gain=figures["gain_ss_db"],
+                outp=figures["outp_compression_db"], outn=figures["outn_compression_db"])
 
 
-def compression_curves(run, values, path):
-    """Compression curve of each corner, checked against the run's own P1dB."""
+def compression_curves(run, values, row, path):
+    """Compression curve of each corner, checked against the run's own row."""
     curves = {}
     for corner in CORNERS:
         curve = compression_curve(run / "p1db" / corner)
-        signoff = signoff_figure(values, "ip1db", corner, path)
+        signoff = signoff_figure(values, row, corner, path)
         if abs(curve["p1db"] - signoff) > P1DB_TOLERANCE:
-            raise MeasureError(f"P1dB at {corner} comes out {curve['p1db']:.3f} dBm here"
-                               f" but {signoff:.3f} dBm in {path}; check the options"
-                               " of the p1db bench")
+            raise MeasureError(f"settled 1 dB point at {corner} comes out {curve['p1db']:.3f} dBm"
+                               f" here but {signoff:.3f} dBm in {path} (row {row}); check that"
+                               " the p1db folder belongs to that run")
         curves[corner] = curve
     return curves
 
 
-def small_signal_dbv(curve, levels):
-    """Output on the small-signal line at the available levels `levels`."""
-    return curve["output"][0] + np.asarray(levels) - curve["levels"][0]
+def step_curve(folder):
+    """Normal gain, bypass gain and gain step across the band, and the step figures."""
+    normal = read_table(folder / "step_normal.dat")
+    bypass = read_table(folder / "step_bypass.dat")
+
+    # check both sweeps as the step bench does
+    figures = measure_step(normal, bypass).figures
+
+    # take every sweep point in the band and both edges
+    frequency = real_column(normal, "frequency")
+    inside = frequency[(frequency > BAND_LOW_HZ) & (frequency < BAND_HIGH_HZ)]
+    points = np.concatenate(([BAND_LOW_HZ], inside, [BAND_HIGH_HZ]))
+    gains = np.array([step_at(normal, bypass, point) for point in points])
+    return dict(frequency=points, normal=gains[:, 0], bypass=gains[:, 1], step=gains[:, 2],
+                figures={point: figures[f"step_{point / 1e6:g}_db"] for point in STEP_FREQUENCIES_HZ},
+                spread=figures["step_spread_db"])
+
+
+def step_curves(run):
+    return {corner: step_curve(run / "step" / corner) for corner in CORNERS}
 
 
 def number_or_none(text, path, number, column):
@@ -295,37 +319,116 @@ def plot_balance(samples, netlist, out):
     plt.close(figure)
 
 
-def plot_p1db(curves, netlist, out):
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True,
-                                gridspec_kw=dict(height_ratios=(2, 1)))
+def plot_p1db(curves, mode, netlist, out):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 6.8), sharex=True,
+                                gridspec_kw=dict(height_ratios=(2, 1.3)))
     for corner, curve in curves.items():
         style = STYLE[corner]
-        small_signal = small_signal_dbv(curve, curve["levels"])
-        marked = small_signal_dbv(curve, curve["p1db"]) - 1
-        axes[0].plot(curve["levels"], curve["output"], marker="o", markersize=3,
-                     label=f"{corner}: P1dB {curve['p1db']:.2f} dBm", **style)
-        axes[0].plot(curve["levels"], small_signal, linestyle=":", linewidth=1,
-                     color=style["color"])
-        axes[1].plot(curve["levels"], curve["output"] - small_signal, marker="o",
-                     markersize=3, **style)
-        for axis, level in zip(axes, (marked, -1)):
-            axis.plot(curve["p1db"], level, marker="D", markersize=7, markerfacecolor="white",
-                      markeredgewidth=1.5, color=style["color"], zorder=5)
+        color = style["color"]
+        levels = curve["levels"]
+        dbm = [level.dbm for level in levels]
+        faces = [dict(markerfacecolor=color if level.settled else "white") for level in levels]
+
+        # quick sweep, thin, then the settled levels and their point
+        axes[0].plot(curve["sweep_dbm"], curve["sweep_compression"], linewidth=0.8, alpha=0.6,
+                     marker=".", markersize=3, color=color)
+        axes[0].plot(dbm, [level.compression for level in levels], linewidth=style.get("linewidth", 1.5),
+                     color=color)
+        for level, face in zip(levels, faces):
+            axes[0].plot(level.dbm, level.compression, marker="o", markersize=6, color=color, **face)
+        axes[0].plot(curve["p1db"], COMPRESSION_DB, marker="D", markersize=7, markerfacecolor="white",
+                     markeredgewidth=1.5, color=color, zorder=5)
+
+        # each output at the settled levels
+        for name, marker in (("outp", "^"), ("outn", "v")):
+            values = [getattr(level, f"{name}_compression") for level in levels]
+            axes[1].plot(dbm, values, linewidth=0.8, color=color)
+            for level, value, face in zip(levels, values, faces):
+                axes[1].plot(level.dbm, value, marker=marker, markersize=6, color=color, **face)
+            axes[1].plot(curve["p1db"], curve[name], marker="D", markersize=5, markerfacecolor="white",
+                         markeredgewidth=1.2, color=color, zorder=5)
+
+    # fit the limit, the held levels and the sweep above its small level
+    limit = mode["limit"]
+    settled_dbm = [level.dbm for curve in curves.values() for level in curve["levels"]]
+    swept = np.concatenate([curve["sweep_dbm"][1:] for curve in curves.values()])
+    low = min(limit, *settled_dbm, *swept) - 2
+    high = max(limit, *settled_dbm, *swept) + 2
     for axis in axes:
-        axis.axvline(P1DB_LIMIT, color="gray", linestyle="--", linewidth=1)
+        axis.axvline(limit, color="gray", linestyle="--", linewidth=1)
         axis.grid(True, linewidth=0.3)
-    axes[0].text(P1DB_LIMIT + 0.5, 0.04, f"limit {P1DB_LIMIT:g} dBm min", fontsize=7,
-                 color="gray", transform=blended_transform_factory(axes[0].transData,
-                                                                   axes[0].transAxes))
-    axes[1].axhline(-1, color="gray", linestyle=":", linewidth=1)
-    axes[1].set_ylim(-3, 0.5)
-    axes[0].set_ylabel("Output at 500 MHz\n(dBV peak, differential)", fontsize=9)
-    axes[1].set_ylabel("Compression (dB)", fontsize=9)
+        axis.set_xlim(low, high)
+    axes[0].text(limit + 0.3, 0.04, f"limit {limit:+g} dBm min", fontsize=7, color="gray",
+                 transform=blended_transform_factory(axes[0].transData, axes[0].transAxes))
+    axes[0].axhline(COMPRESSION_DB, color="gray", linestyle=":", linewidth=1)
+    axes[1].axhline(0, color="gray", linewidth=0.8)
+    bottom, top = axes[0].get_ylim()
+    axes[0].set_ylim(min(bottom, -2.5), max(top, 0.5))
+    axes[0].set_ylabel("Differential compression (dB)", fontsize=9)
+    axes[1].set_ylabel("Compression of\neach output (dB)", fontsize=9)
     axes[1].set_xlabel("Available input power (dBm)")
-    axes[0].legend(fontsize=8, loc="upper left")
-    figure.suptitle(f"Compression at 500 MHz, {netlist}, sign-off run\n"
-                    "dotted: small-signal line, diamond: input 1 dB compression point",
+
+    # name corners and markers
+    keys = [Line2D([], [], label=f"{corner}: 1 dB point {curve['p1db']:+.2f} dBm", **STYLE[corner])
+            for corner, curve in curves.items()]
+    keys += [Line2D([], [], color="gray", linewidth=0.8, marker=".", markersize=3,
+                    label="quick sweep from the operating point, not settled"),
+             Line2D([], [], color="gray", marker="o", linestyle="", label="level held, settled"),
+             Line2D([], [], color="gray", marker="o", markerfacecolor="white", linestyle="",
+                    label="level held, not settled"),
+             Line2D([], [], color="gray", marker="D", markerfacecolor="white", linestyle="",
+                    label="1 dB point from the settled levels"),
+             Line2D([], [], color="gray", marker="^", linestyle="", label="outp alone"),
+             Line2D([], [], color="gray", marker="v", linestyle="", label="outn alone")]
+    figure.legend(handles=keys, fontsize=7, ncol=2, loc="upper center", bbox_to_anchor=(0.5, 0.925),
+                  frameon=False)
+    figure.suptitle(f"Compression at 500 MHz in the {mode['title']}, {netlist}, sign-off run\n"
+                    "each level near the point held for five time constants of the board capacitor",
                     fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 0.87))
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def plot_step(curves, netlist, out):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True,
+                                gridspec_kw=dict(height_ratios=(1.3, 1)))
+    for corner, curve in curves.items():
+        style = STYLE[corner]
+        megahertz = curve["frequency"] / 1e6
+        axes[0].semilogx(megahertz, curve["step"], label=f"{corner}: spread {curve['spread']:.2f} dB",
+                         **style)
+        figures = curve["figures"]
+        axes[0].plot(np.array(list(figures)) / 1e6, list(figures.values()), marker="o", markersize=4,
+                     linestyle="", color=style["color"])
+        axes[1].semilogx(megahertz, curve["normal"], **style)
+        axes[1].semilogx(megahertz, curve["bypass"], linestyle="--", **style)
+
+    # mark the rows' window and the band edges
+    axes[0].axhspan(*STEP_WINDOW, color="0.93", zorder=0)
+    for level in STEP_WINDOW:
+        axes[0].axhline(level, color="gray", linestyle="--", linewidth=1)
+    axes[0].text(52, STEP_WINDOW[1] - 0.1, f"rows: {STEP_WINDOW[0]:g} to {STEP_WINDOW[1]:g} dB",
+                 fontsize=7, color="gray", va="top")
+    steps = np.concatenate([curve["step"] for curve in curves.values()])
+    axes[0].set_ylim(min(STEP_WINDOW[0], steps.min()) - 1, max(STEP_WINDOW[1], steps.max()) + 1)
+    for axis in axes:
+        for edge in (BAND_LOW_HZ, BAND_HIGH_HZ):
+            axis.axvline(edge / 1e6, color="gray", linestyle=":", linewidth=1)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[1].set_xlim(40, 1000)
+    ticks = [BAND_LOW_HZ / 1e6, 100, 200, 500, BAND_HIGH_HZ / 1e6]
+    axes[1].set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes[1].xaxis.set_minor_formatter(NullFormatter())
+    axes[0].set_ylabel("Gain step (dB)")
+    axes[1].set_ylabel("Differential gain (dB)")
+    axes[1].set_xlabel("Frequency (MHz)")
+    axes[0].legend(fontsize=7, ncol=2, loc="lower center")
+    keys = [Line2D([], [], color="gray", label="normal mode"),
+            Line2D([], [], color="gray", linestyle="--", label="bypass")]
+    axes[1].legend(handles=keys, fontsize=7, loc="center right")
+    figure.suptitle(f"Gain step of the bypass, normal minus bypass, {netlist}, sign-off run\n"
+                    "dots: the step rows at 48, 500 and 860 MHz, dotted lines: band edges", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     plt.close(figure)
@@ -428,6 +531,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py", description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN,
                         help="spec folder of the sign-off run (default: %(default)s)")
+    parser.add_argument("--bypass-run", type=Path, default=BYPASS_RUN,
+                        help="spec folder of the sign-off run in the bypass (default: %(default)s)")
     parser.add_argument("--records", type=Path, default=RECORDS,
                         help="linearity records (default: %(default)s)")
     args = parser.parse_args(argv)
@@ -441,6 +546,11 @@ def main(argv=None):
         values_path = args.run / "values.csv"
         values = read_values(values_path)
         samples, netlist = balance_samples(values, values_path)
+        print("plots: reading", args.bypass_run)
+        bypass_path = args.bypass_run / "values.csv"
+        bypass_values = read_values(bypass_path)
+        runs = {"normal": (args.run, values, values_path),
+                "bypass": (args.bypass_run, bypass_values, bypass_path)}
 
         plot_ac(args.run, doc / "elbal_ac.png")
         print("plots: wrote doc/elbal_ac.png")
@@ -449,13 +559,26 @@ def main(argv=None):
         plot_balance(samples, netlist, doc / "elbal_balance.png")
         print("plots: wrote doc/elbal_balance.png")
 
-        curves = compression_curves(args.run, values, values_path)
+        for mode in COMPRESSION_MODES:
+            run, rows, path = runs[mode["mode"]]
+            curves = compression_curves(run, rows, mode["row"], path)
+            for corner, curve in curves.items():
+                held = len(curve["levels"])
+                print(f"plots: p1db {mode['mode']} {corner}: {curve['p1db']:+.2f} dBm settled"
+                      f" ({held} levels held in {curve['runs']} runs), sweep {curve['rough']:+.2f} dBm,"
+                      f" outp {curve['outp']:+.2f} dB and outn {curve['outn']:+.2f} dB there")
+            compression_rows = [row for row in rows if row["row"] == mode["row"]]
+            plot_p1db(curves, mode, netlist_name(compression_rows, path), doc / mode["out"])
+            print(f"plots: wrote doc/{mode['out']}")
+
+        curves = step_curves(args.bypass_run)
         for corner, curve in curves.items():
-            print(f"plots: p1db {corner}: {curve['p1db']:.2f} dBm,"
-                  f" small-signal gain {curve['gain']:.2f} dB from the source")
-        compression_rows = [row for row in values if row["row"] == "ip1db"]
-        plot_p1db(curves, netlist_name(compression_rows, values_path), doc / "elbal_p1db.png")
-        print("plots: wrote doc/elbal_p1db.png")
+            steps = ", ".join(f"{step:.2f}" for step in curve["figures"].values())
+            print(f"plots: step {corner}: {steps} dB at 48, 500 and 860 MHz,"
+                  f" {curve['step'].min():.2f} to {curve['step'].max():.2f} dB across the band")
+        step_rows = [row for row in bypass_values if row["row"] == STEP_ROW]
+        plot_step(curves, netlist_name(step_rows, bypass_path), doc / "elbal_step.png")
+        print("plots: wrote doc/elbal_step.png")
 
         failed = plot_linearity(records, doc / "elbal_linearity.png")
         for row in records:

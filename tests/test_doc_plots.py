@@ -1,6 +1,5 @@
 """Datasheet plot input tests."""
 
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +8,19 @@ import numpy as np
 import pytest
 
 from doc import plots
+from measure import p1db
 from measure.errors import MeasureError, TableError
 from measure.p1db import available_dbm
-from synth import write_wrdata
+from synth import replace_line, write_wrdata
+from test_measure_p1db import AMPLITUDES, POINT_DBM, write_stairs, write_sweep
+from test_measure_step import FREQUENCY, normal_gain_db, step_columns, step_db, write_tables
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 HEADER = "corner,source,frequency_mhz,spacing_mhz,tone_dbm,iip3_dbm,iip2_sum_dbm,iip2_diff_dbm,status"
-AMPLITUDES = np.array([0.01, 0.03, 0.1, 0.3, 1.0])
+SWEEP_COMPRESSION = [0.0, -0.2, -0.6, -1.4, -3.0]
+
+# Held levels 0.3 dB apart, where interpolating the cubic limiter reads 0.002 dB low
+HELD_DBM = [-3.45, -3.15]
 
 
 def write_values(folder, samples=3, extra=()):
@@ -183,58 +188,180 @@ def test_script_fails_without_records(tmp_path):
     assert "wrote" not in done.stdout
 
 
-def write_sweep(folder, compression_db, gain_db=12.0, freq=500e6):
-    index = np.arange(AMPLITUDES.size, dtype=float)
-    write_wrdata(folder / "p1db_levels.dat",
-                 [("index", index), ("index", index), ("amplitude", AMPLITUDES)])
-    time = np.arange(0, 70e-9, 4e-12)
-    phase = 2 * math.pi * freq * time + 0.4
-    for level, (amplitude, compression) in enumerate(zip(AMPLITUDES, compression_db)):
-        half = amplitude * 10 ** ((gain_db + compression) / 20) / 2 * np.sin(phase)
-        write_wrdata(folder / f"p1db_{level}.dat", [
-            ("time", time), ("in", amplitude * np.sin(phase)),
-            ("outp", 1.2 + half), ("outn", 1.2 - half),
-        ])
+def write_p1db(folder, point_dbm=POINT_DBM, runs=(HELD_DBM,)):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_sweep(folder, SWEEP_COMPRESSION)
+    for run, levels in enumerate(runs, start=1):
+        write_stairs(folder, levels, run=run, point_dbm=point_dbm)
 
 
-def test_compression_curve(tmp_path):
-    write_sweep(tmp_path, [0.0, -0.2, -0.6, -1.4, -3.0])
+def test_settled_point_reads_back(tmp_path):
+    write_p1db(tmp_path)
     curve = plots.compression_curve(tmp_path)
-    power = [available_dbm(amplitude) for amplitude in AMPLITUDES]
-    assert curve["p1db"] == pytest.approx(power[2] + 0.5 * (power[3] - power[2]), abs=1e-3)
-    assert curve["gain"] == pytest.approx(12.0, abs=1e-3)
-    assert curve["levels"] == pytest.approx(power)
-    compression = curve["output"] - plots.small_signal_dbv(curve, curve["levels"])
-    assert compression == pytest.approx([0.0, -0.2, -0.6, -1.4, -3.0], abs=1e-3)
+    print(f"settled point {curve['p1db']:+.4f} dBm, outp {curve['outp']:+.3f} dB,"
+          f" outn {curve['outn']:+.3f} dB")
+    assert curve["p1db"] == pytest.approx(POINT_DBM, abs=0.01)
+    assert [level.dbm for level in curve["levels"]] == pytest.approx(HELD_DBM)
+    assert all(level.settled for level in curve["levels"])
+    assert curve["runs"] == 1
+
+    # the quick sweep stays beside it, unsettled and 1 dB down elsewhere
+    assert curve["sweep_dbm"] == pytest.approx([available_dbm(amplitude) for amplitude in AMPLITUDES])
+    assert curve["sweep_compression"] == pytest.approx(SWEEP_COMPRESSION, abs=1e-3)
+    assert abs(curve["rough"] - curve["p1db"]) > 5
 
 
-@pytest.mark.parametrize("damage", ["never compressed", "missing level"])
-def test_bad_sweep_fails(tmp_path, damage):
-    write_sweep(tmp_path, [0.0, -0.1, -0.3, -0.6, -0.9 if damage == "never compressed" else -3.0])
-    if damage == "missing level":
-        (tmp_path / "p1db_3.dat").unlink()
-    with pytest.raises(MeasureError):
+def test_outputs_compress_apart(tmp_path):
+    # outp carries three times the differential third-order term, outn the opposite
+    write_p1db(tmp_path)
+    curve = plots.compression_curve(tmp_path)
+    assert curve["outp"] < -3 and curve["outn"] > 0.5
+    for level in curve["levels"]:
+        assert level.outp_compression < level.compression < 0 < level.outn_compression
+
+
+def test_levels_of_every_run(tmp_path):
+    # first run below the point, second above it
+    write_p1db(tmp_path, runs=([-6.0, -4.5], [-2.5]))
+    curve = plots.compression_curve(tmp_path)
+    assert curve["runs"] == 2
+    assert [level.name for level in curve["levels"]] == ["run 1 level 1", "run 1 level 2", "run 2 level 1"]
+    assert curve["p1db"] == pytest.approx(POINT_DBM, abs=0.15)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no staircase", "no staircase run"),
+    ("no stairs record", "p1db_stairs_1.dat: file not found"),
+    ("no sweep", "p1db_levels.dat: file not found"),
+    ("garbled plan", "numbered"),
+])
+def test_bad_p1db_folder_fails(tmp_path, damage, message):
+    write_p1db(tmp_path)
+    plan_name, record_name = p1db.stairs_names(1)
+    if damage == "no staircase":
+        (tmp_path / plan_name).unlink()
+        (tmp_path / record_name).unlink()
+    if damage == "no stairs record":
+        (tmp_path / record_name).unlink()
+    if damage == "no sweep":
+        (tmp_path / "p1db_levels.dat").unlink()
+    if damage == "garbled plan":
+        replace_line(tmp_path / plan_name, 3, " 2.0  0.5  1.0e-7  3.0e-7  1.0")
+    with pytest.raises(MeasureError, match=message):
         plots.compression_curve(tmp_path)
 
 
-@pytest.mark.parametrize("shift, passes", [(0.004, True), (0.05, False)])
-def test_curves_agree_with_run(tmp_path, shift, passes):
-    power = [available_dbm(amplitude) for amplitude in AMPLITUDES]
-    expected = power[2] + 0.5 * (power[3] - power[2])
+def write_p1db_run(folder, mode, shift=0.0, shifted="slow_cold"):
     extra = []
     for corner in plots.CORNERS:
-        folder = tmp_path / "p1db" / corner
-        folder.mkdir(parents=True)
-        write_sweep(folder, [0.0, -0.2, -0.6, -1.4, -3.0])
-        signoff = expected + (shift if corner == "slow_cold" else 0.0)
-        extra.append(f"ip1db,{corner},{signoff:.6g},dBm,configured")
-    values = plots.read_values(write_values(tmp_path, extra=extra))
+        write_p1db(folder / "p1db" / corner)
+        figure = POINT_DBM + (shift if corner == shifted else 0.0)
+        extra.append(f"{mode['row']},{corner},{figure:.6g},dBm,configured")
+    return write_values(folder, extra=extra)
+
+
+@pytest.mark.parametrize("mode", plots.COMPRESSION_MODES, ids=lambda mode: mode["mode"])
+@pytest.mark.parametrize("shift, passes", [(0.004, True), (0.05, False), (-0.05, False)])
+def test_curves_agree_with_run(tmp_path, mode, shift, passes):
+    path = write_p1db_run(tmp_path, mode, shift)
+    values = plots.read_values(path)
     if passes:
-        curves = plots.compression_curves(tmp_path, values, tmp_path / "values.csv")
+        curves = plots.compression_curves(tmp_path, values, mode["row"], path)
         assert list(curves) == list(plots.CORNERS)
+        out = tmp_path / mode["out"]
+        plots.plot_p1db(curves, mode, "extracted core", out)
+        assert out.stat().st_size > 0
     else:
-        with pytest.raises(MeasureError, match="P1dB at slow_cold"):
-            plots.compression_curves(tmp_path, values, tmp_path / "values.csv")
+        with pytest.raises(MeasureError, match=rf"1 dB point at slow_cold .* \(row {mode['row']}\)"):
+            plots.compression_curves(tmp_path, values, mode["row"], path)
+
+
+def test_run_of_the_other_mode_fails(tmp_path):
+    # a normal run has no ip1db_bypass rows
+    normal, bypass = plots.COMPRESSION_MODES
+    path = write_p1db_run(tmp_path, normal)
+    with pytest.raises(TableError, match="0 rows ip1db_bypass at tt"):
+        plots.compression_curves(tmp_path, plots.read_values(path), bypass["row"], path)
+
+
+def test_missing_corner_fails(tmp_path):
+    mode = plots.COMPRESSION_MODES[1]
+    path = write_p1db_run(tmp_path, mode)
+    for name in (tmp_path / "p1db" / "fast_cold").iterdir():
+        name.unlink()
+    with pytest.raises(MeasureError, match="fast_cold/p1db_levels.dat: file not found"):
+        plots.compression_curves(tmp_path, plots.read_values(path), mode["row"], path)
+
+
+def test_script_fails_without_bypass_run(tmp_path):
+    # redraws nothing before failing
+    write_records(tmp_path, GOOD_ROWS)
+    write_values(tmp_path)
+    missing = tmp_path / "elbal_bypass"
+    done = subprocess.run(
+        [sys.executable, "doc/plots.py", "--run", tmp_path, "--bypass-run", missing,
+         "--records", tmp_path / "records.csv"],
+        cwd=PROJECT_ROOT, capture_output=True, text=True,
+    )
+    print(done.stdout, done.stderr)
+    assert done.returncode == 1
+    assert f"FAILED: {missing / 'values.csv'}: file not found" in done.stderr
+    assert "wrote" not in done.stdout
+
+
+# gain step
+def test_step_reads_back(tmp_path):
+    write_tables(tmp_path, steps=(14.0, 12.5, 13.0))
+    curve = plots.step_curve(tmp_path)
+    print(f"step {curve['step'].min():.3f} to {curve['step'].max():.3f} dB")
+    assert curve["frequency"][[0, -1]] == pytest.approx([48e6, 860e6])
+    assert np.all((curve["frequency"] >= 48e6) & (curve["frequency"] <= 860e6))
+    inside = FREQUENCY[(FREQUENCY > 48e6) & (FREQUENCY < 860e6)]
+    assert curve["frequency"].size == inside.size + 2
+    assert curve["step"] == pytest.approx(step_db((14.0, 12.5, 13.0), curve["frequency"]), abs=0.01)
+    assert curve["normal"] == pytest.approx(normal_gain_db(curve["frequency"]), abs=1e-6)
+    assert curve["normal"] - curve["bypass"] == pytest.approx(curve["step"])
+    assert list(curve["figures"].values()) == pytest.approx([14.0, 12.5, 13.0], abs=0.01)
+    assert curve["spread"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("mode", ["normal", "bypass"])
+@pytest.mark.parametrize("damage", ["no file", "missing column", "text field", "truncated row", "narrow sweep"])
+def test_bad_step_table_fails(tmp_path, mode, damage):
+    write_tables(tmp_path)
+    path = tmp_path / f"step_{mode}.dat"
+    message = path.name
+    if damage == "no file":
+        path.unlink()
+    if damage == "missing column":
+        write_wrdata(path, step_columns(10.0)[:-1])
+    if damage == "text field":
+        replace_line(path, 10, " 8.6e+08" + "  x" * 8)
+    if damage == "truncated row":
+        replace_line(path, 10, " 8.60000000e+08  5.0e-01")
+    if damage == "narrow sweep":
+        write_wrdata(path, step_columns(5.0, frequency=np.arange(50e6, 900e6, 5e6)))
+        message = f"{mode}: .*does not cover the band"
+    with pytest.raises(MeasureError, match=message):
+        plots.step_curve(tmp_path)
+
+
+def test_step_curves_of_every_corner(tmp_path):
+    for offset, corner in enumerate(plots.CORNERS):
+        folder = tmp_path / "step" / corner
+        folder.mkdir(parents=True)
+        write_tables(folder, steps=(12.5 + 0.5 * offset, 13.0, 13.5))
+    curves = plots.step_curves(tmp_path)
+    assert list(curves) == list(plots.CORNERS)
+    assert curves["fast_cold"]["figures"][48e6] == pytest.approx(14.0, abs=0.01)
+    out = tmp_path / "step.png"
+    plots.plot_step(curves, "extracted core", out)
+    assert out.stat().st_size > 0
+
+    # a corner without tables fails
+    (tmp_path / "step" / "slow_hot" / "step_bypass.dat").unlink()
+    with pytest.raises(TableError, match="slow_hot/step_bypass.dat: file not found"):
+        plots.step_curves(tmp_path)
 
 
 def test_wide_pair_drawn_at_products():
