@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist. The drawn core had a review of its own (D1 to D9), whose rows below say what this stage did about each. The changed input node (CN2, the resized devices and the planted fault ``cn_x``) was read by one more reviewer who had no part in it and got only the specification and the changed plan (N1 to N6).
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets, and the plan was fixed before the first circuit. A second review of the plan brought one more case, listed as S1. The review of the first cut brought C1 to C4, and the new bias of the corner stage was reviewed once more, by one reviewer given only the specification and the changed plan (R1 to R4). The model's revised plan, with its gate-bounce nodes and the wiring read from the extraction, had the same review (M1 to M9). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it. Rows 1 to 10 and S1 quote the figures of the first cut, from its schematic. The other rows name their run and netlist. The drawn core had a review of its own (D1 to D9), whose rows below say what this stage did about each. The changed input node (CN2, the resized devices and the planted fault ``cn_x``) was read by one more reviewer who had no part in it and got only the specification and the changed plan (N1 to N6). The review of the input node and the pad brought I1 to I8, and the review of the work order for the bypass B1 to B5, both recorded here with what this project did about them. The plan of the gain-step bypass was read by one more reviewer who had no part in it and got only the specification and that plan (G1 to G7).
 
 .. list-table::
    :header-rows: 1
@@ -226,4 +226,84 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - MA keeps 0.18 V above Vdsat at slow_hot, while ``dcg`` swings with ``outp`` and eats into it at large signals.
      - Could cut the input compression point.
      - None. The transient compression runs at every corner find no such limit.
-     - ``p1db`` at every corner of the sign-off run: -4.3 dBm at worst (slow_cold). MA's margin during the step is not printed.
+     - ``p1db`` at every corner of the sign-off run. It now prints MA's least Vds - Vdsat at the settled level nearest the compression point when it runs on the schematic (I7 below).
+   * - I3
+     - At ff, 3.0 V, 85 C with bcs passives, the gain imbalance of 30 extracted samples has a mean of 0.63 dB and a sigma of 0.12 dB, so about one part in a thousand would exceed 1 dB.
+     - gain_imbalance at a legal operating point.
+     - Not centred on purpose in this stage. The rework of MCS and MCG takes it, over every corner and crossing. The figures before and after the bypass are recorded.
+     - ``balance`` with 30 samples at that crossing on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner ff_hot_lo``), before and after the bypass: mean 0.636 and 0.171 dB, sigma 0.131 and 0.101 dB, worst 0.912 and 0.416 dB. The off steering devices load ``x`` more than ``dcg``, which moved the imbalance there towards zero, and the phase error's worst sample from 0.82 to 1.34 deg.
+   * - I4
+     - The pin's 1.65 pF budget was spent before the bypass, so no bypass device could fit it.
+     - A budget row that could not be met.
+     - The bypass may add at most 0.1 pF at ``in`` at 860 MHz in the normal mode, printed before and after. The steering devices sit at ``dcg`` and ``x``, so ``in`` sees only MCS's gate-drain coupling to ``x`` and the longer leads.
+     - ``sparam`` at tt and fast_cold on the extracted core before and after the bypass: 1.732 to 1.809 pF and 1.82 to 1.90 pF (design notes, gain-step bypass).
+   * - I7
+     - MA's headroom during compression was not printed, while ``dcg`` swings with the signal.
+     - A large-signal limit may hide behind the compression figure.
+     - ``p1db`` prints the least Vds - Vdsat of MA, the sink and MCG over the settled level nearest the compression point, in both modes. The devices' operating point can be read on the schematic only, and the bench says so on the extracted core.
+     - ``signoff sim signoff/elbal.toml p1db --schematic`` and the same in ``signoff/elbal_bypass.toml``: at tt MA falls 0.33 V below Vdsat near compression in the normal mode, and MCG 0.11 V below it in the bypass (design notes).
+   * - I8
+     - The datasheet said that a wider MCS at a lower overdrive would raise IIP2, while the attempts showed IIP2 rising as MCS narrows.
+     - A wrong statement to the user.
+     - The datasheet now states the direction that the attempts show, with their figures.
+     - Reading the datasheet (linearity) against the design notes (input node, attempts).
+   * - B1
+     - MCS cannot be switched off or divided at its gate, because CIN would then load the pin.
+     - Bypass S11, flatness and phase.
+     - MCS stays whole. The step acts at the cascode sources.
+     - ``step`` and ``balance`` in the bypass at every corner of the sign-off run of ``signoff/elbal_bypass.toml``.
+   * - B2
+     - The pin carries the same swing in both modes, so the device that limits compression and IIP3 must be found before the structure is chosen.
+     - P1dB and IIP3 in the bypass.
+     - The limits were taken apart first (design notes, what limits the linearity). The cascode stage sets IIP3 in both modes, and MCG's cut-off sets the CG half's compression. ``p1db`` prints the margins of MA, the sink and MCG.
+     - ``p1db`` in both configurations. The ablation runs are recorded in the design notes.
+   * - B3
+     - A bypass configuration that included the locked limits or ``signoff/elbal.toml`` would inherit rows that cannot hold in the bypass.
+     - The configuration could only fail, and CI would near 40 minutes.
+     - ``signoff/elbal_bypass.toml`` writes out the four corners of the locked limits and includes neither file.
+     - ``signoff run signoff/elbal_bypass.toml`` in ``make test``.
+   * - B4
+     - The CI budget was nearly spent before the bypass.
+     - CI over 30 minutes.
+     - ``modeswitch`` starts from the operating point and takes both edges in one run, ``p1db`` settles only two or three levels near the compression point, and both run on a netlist whose parallel MOS fingers are merged (exact for the kit's subcircuit, about five times faster). The bypass configuration was timed alone.
+     - The bypass configuration alone, and ``.ci/run`` on a clean clone (design review D7 and the design notes give the times).
+   * - B5
+     - Each ``p1db`` level ran 60 ns from the small-signal operating point, while the board capacitor settles with 0.14 to 0.33 us.
+     - The compression figure can rest on a bias the chip does not hold.
+     - Each level used for the figure is held for five times 0.33 us, the mean of ``in`` is printed at each level, and the bench gives no figure unless the mean of ``in`` and the gain in its last two windows agree within 1 mV and 0.01 dB.
+     - ``p1db`` in both configurations. ``tests/test_measure_p1db.py`` refuses a drifting mean of ``in`` or gain.
+   * - G1
+     - The planned gates of the steering devices reached ``vb_cas`` and ``vb_casn`` through small transmission gates. Across that resistance the gates follow their sources, and the step fell to 12.9, 11.6 and 10.4 dB at 48, 500 and 860 MHz with 8.9 deg of phase error (schematic, tt).
+     - Blocks the step, its flatness and the bypass phase row.
+     - The gates are driven through PMOS passes of 400 and 1000 um (about 10 ohm), the NMOS halves were dropped, and the pull-downs are 4 um. Steering then left ``outp`` 9 deg ahead, because it lowers the impedance of ``dcg`` more than that of ``x``, so CD (0.45 pF) is switched onto ``dcg`` in the bypass, and CPHASE grew to 8 x 8 um for the normal mode.
+     - ``step`` and ``balance`` with 30 samples in the bypass at every corner of the sign-off run of ``signoff/elbal_bypass.toml``.
+   * - G2
+     - The input-referred linearity does not rise with the step, because MCG and MCS see the pin in both modes. The reviewer's reduced core gave IIP3 +7.2 dBm normal and +6.4 dBm bypass.
+     - The bypass does not protect the input devices of a strong channel.
+     - No fix within the structure. The IIP3 goal of +15 dBm stays in ``signoff/pending`` with three recorded attempts, and the datasheet says that the bypass protects the outputs and the mixer, not the input devices.
+     - ``twotone`` in the bypass at tt on the extracted core (design notes), and the attempts on the schematic.
+   * - G3
+     - The P1dB row of the bypass passes only because the halves compress and expand in opposite directions. At +5 dBm the CG output is about 13 dB down and the CS output about 5 dB up, so the outputs are far from balanced.
+     - The passing figure does not describe a working balun at that level.
+     - The row keeps the specification's definition (the differential fundamental). ``p1db`` prints each output's own compression beside it, and the datasheet gives both and names the level where the weaker output is 1 dB down.
+     - ``p1db`` in the bypass at every corner of the sign-off run (outp_compression_db, outn_compression_db).
+   * - G4
+     - One 64 um copy of MA as the unit of MAS moves the bypass imbalance by about 1.1 dB.
+     - Bypass imbalance and step rows.
+     - MAS is 14 units of 32 um, half an MA device with the same fingers, so one unit moves the CG share by about 0.5 dB.
+     - ``balance`` with 30 samples in the bypass at every corner of the sign-off run.
+   * - G5
+     - The steering devices' junctions on ``dcg`` and ``x`` raise the normal-mode noise figure at 860 MHz (0.14 dB in the reviewer's core) and cost gain.
+     - The 0.1 dB budget of the normal mode.
+     - Not met. The built bypass adds 0.32 dB at tt on the extracted core. Three structures were tried (design notes, attempts): steering through series switches at the steering sources (+0.21 dB, schematic), a switched shunt at the outputs (+0.02 dB, but its step follows the output pole and its compression point falls to -1 dBm) and the built one (+0.25 dB, schematic). The miss stays in ``signoff/pending``.
+     - ``noise`` at tt on the extracted core before and after the bypass (4.09 and 4.40 dB).
+   * - G6
+     - The outputs' DC level rises by 0.6 to 0.7 V in the bypass, to about 0.2 V under ``vdd``.
+     - A DC-coupled mixer would see its switches' drive change with the mode.
+     - The datasheet gives the output DC levels in both modes and asks for a mixer that tolerates them or is AC-coupled.
+     - ``dcop`` in both configurations (``signoff sim ... dcop --schematic``), recorded in the design notes.
+   * - G7
+     - Entering the bypass shares the charge of the steering gates with ``vb_cas`` and ``vb_casn`` (3.14 to 1.94 V and 2.19 to 1.39 V in the reviewer's core), so ``dcg``, ``x`` and ``in`` dip for about 200 ns, more than the plan said.
+     - The plan's text. The 1 us row still held in the reviewer's runs.
+     - The plan's description was corrected. ``modeswitch`` takes both edges at every corner.
+     - ``modeswitch`` at every corner of the sign-off run of ``signoff/elbal_bypass.toml``: each output within 0.17 dB of its new amplitude 1 us after each edge at slow_hot.

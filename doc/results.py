@@ -65,6 +65,7 @@ BYPASS_ROWS = (
     ("in_dc_shift", "Change of the DC level of in", "between the two modes", "10 mV max", 2),
     ("mode_change", "Settling after each edge of byp", "outputs 1 us after the edge against their new amplitude", "0.5 dB max", 2),
     ("mode_latch", "Return to the normal mode", "outputs at the end against their first amplitude", "0.5 dB max", 3),
+    ("power_bypass", "Supply power", "every corner, reference current included", "24 mW max", 2),
 )
 # Both modes side by side: parameter, normal row, bypass row, worst end, unit
 MODES = (
@@ -79,7 +80,8 @@ UNITS = {"pad_s11": "dB", "pad_nf": "dB", "pad_re_yin": "mS", "pad_ring": "", "m
          "phase_imbalance": "deg", "ip1db": "dBm", "power": "mW", "stability": "", "model_gain": "dB",
          "step_48": "dB", "step_500": "dB", "step_860": "dB", "step_flatness": "dB", "s11_bypass": "dB",
          "nf_bypass": "dB", "gain_imbalance_bypass": "dB", "phase_imbalance_bypass": "deg",
-         "ip1db_bypass": "dBm", "in_dc_shift": "mV", "mode_change": "dB", "mode_latch": "dB"}
+         "ip1db_bypass": "dBm", "in_dc_shift": "mV", "mode_change": "dB", "mode_latch": "dB",
+         "power_bypass": "mW"}
 
 
 class ResultsError(MeasureError):
