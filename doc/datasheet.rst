@@ -8,7 +8,8 @@ Features
 
 - Single-ended 75 ohm input, balanced differential output, 48 to 860 MHz
 - Noise cancelling: common-gate input stage, common-source stage on the same input
-- No inductor, core area 0.153 mm2 (347 x 442 um) with bias and decoupling
+- No inductor, core area 0.171 mm2 (347 x 492 um) with bias and decoupling
+- Gain-step bypass of 12.5 to 13.2 dB, flat within 0.5 dB from 48 to 860 MHz, selected by one CMOS pin
 - Differential gain 16.6 dB or more into the mixer load, noise figure 4.7 dB or less, S11 -9.6 dB or less at every corner
 - Gain imbalance under 0.72 dB and phase error under 1.4 degrees at 860 MHz with mismatch
 - Input 1 dB compression point -4.3 dBm or more at 500 MHz
@@ -36,7 +37,10 @@ Block diagram
        MSINK        │    vss     MA gate: vb_cas, MB and MBLD gates: vb_casn
        RSINK        └── MF gate (bias vg_f via RF)   MCG gate: vg_cg
 
-The common-gate device MCG sets the input conductance and drives ``outp`` through the cascode MA. The common-source device MCS senses the same input through CIN and drives ``outn`` through MB. The channel noise of MCG reaches both outputs in phase and cancels in the differential output, while the signal arrives in antiphase and adds. MCS carries twice the current of MCG, and the bleeding device MBLD takes half of it into its own resistor RBLD, so both loads carry 1.9 mA and RLp, RLn and RBLD are identical. The source follower MF, driven from ``outp`` through CF, feeds part of the output back to the input and lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. MFd and CFd give ``outn`` the same load. CN2, from the source of MA back to ``in``, cancels part of the input capacitance, because that node follows ``in`` with a gain of about 1.7, and with CPHASE it sets the phase of ``outp`` against ``outn``. A bias block derives every gate voltage from the reference current through replicas of the signal devices.
+   bypass: MAS from dcg to vdd and MBS from x to vdd, gates on vb_cas and vb_casn
+           when byp is high, on vss otherwise; CD switched onto dcg when byp is high
+
+The common-gate device MCG sets the input conductance and drives ``outp`` through the cascode MA. The common-source device MCS senses the same input through CIN and drives ``outn`` through MB. The channel noise of MCG reaches both outputs in phase and cancels in the differential output, while the signal arrives in antiphase and adds. MCS carries twice the current of MCG, and the bleeding device MBLD takes half of it into its own resistor RBLD, so both loads carry 1.9 mA and RLp, RLn and RBLD are identical. The source follower MF, driven from ``outp`` through CF, feeds part of the output back to the input and lowers the input conductance, so MCG can run at a higher transconductance than 1/75 ohm. MFd and CFd give ``outn`` the same load. CN2, from the source of MA back to ``in``, cancels part of the input capacitance, because that node follows ``in`` with a gain of about 1.7, and with CPHASE it sets the phase of ``outp`` against ``outn``. A bias block derives every gate voltage from the reference current through replicas of the signal devices. In the gain-step bypass, steering devices in parallel with the cascodes take a fixed share of each path's current to ``vdd`` (below).
 
 Pins
 ----
@@ -53,13 +57,16 @@ Pins
      - RF input, 75 ohm. The pin sits at 0.76 to 0.99 V DC and must be AC-coupled.
    * - ``outp``
      - output
-     - Non-inverting output, DC level about ``vdd`` - 0.9 V.
+     - Non-inverting output, DC level about ``vdd`` - 0.9 V, and about ``vdd`` - 0.2 V in the bypass.
    * - ``outn``
      - output
-     - Inverting output, DC level about ``vdd`` - 0.9 V.
+     - Inverting output, DC level about ``vdd`` - 0.9 V, and about ``vdd`` - 0.2 V in the bypass.
    * - ``iref``
      - input
      - Reference current, 100 uA into the pin. The pin sits at 2.2 to 2.6 V.
+   * - ``byp``
+     - input
+     - Mode, CMOS level from 0 V to ``vdd``: low for the normal mode, high for the gain-step bypass. A weak pull-down selects the normal mode when the pin is open.
    * - ``vdd``
      - supply
      - 3.0 to 3.6 V.
@@ -106,6 +113,33 @@ The table holds every binding row of the specification at the four corners: tt (
 .. include:: results.rst
 
 The model gain error is the difference at 500 MHz between the gain of the Verilog-A model, fitted at that corner from the schematic leaves and the wiring of the extracted core, and that of the extracted transistors.
+
+Gain-step bypass
+----------------
+
+For strong cable channels, ``byp`` high lowers the gain by a fixed step while the input stays matched and the outputs stay balanced. Steering devices beside the cascodes take most of each path's signal current at the cascode sources and return it to ``vdd``, so only a fixed share reaches the loads. The share is a ratio of identical devices on each side (MAS beside MA, MBS beside MB and MBLD), so the step is the same on both paths, and it holds within 0.5 dB from 48 to 860 MHz at every corner. Nothing is added at ``in``.
+
+The table gives both modes from the same sign-off runs (``signoff run signoff/elbal.toml`` and ``signoff run signoff/elbal_bypass.toml`` in ``make test``, extracted core), as the typical value at tt and the worst over the four corners and the mismatch samples:
+
+.. include:: results_modes.rst
+
+The rows of the bypass, which are the project's own and not in the specification:
+
+.. include:: results_bypass.rst
+
+.. figure:: elbal_step.png
+
+   Gain step (normal minus bypass) against frequency at the four corners, with the normal and bypass gains (extracted core, sign-off run of ``signoff/elbal_bypass.toml``).
+
+.. figure:: elbal_p1db_bypass.png
+
+   Compression at 500 MHz in the bypass at the four corners, with each output's own compression below (extracted core, sign-off run).
+
+Using the bypass in a gain control
+  Treat the bypass as the first step of the tuner's gain range. Set ``byp`` high when the wanted channel or the total power of the cable channels at the antenna approaches the normal mode's compression point (about -4 dBm at 500 MHz at the worst corner), and give the step back after the mixer. The noise figure in the bypass is 12 to 14 dB, which a strong channel affords. After either edge of ``byp`` (1 ns edges through 100 ohm) both outputs are within 0.25 dB of their new amplitude after 1 us, and the DC level of ``in`` moves by 8 mV at most, so the board capacitor sees no step. Change the mode outside a symbol the demodulator is using. The outputs' DC level rises by 0.6 to 0.8 V in the bypass, alike on both sides (``dcop`` on the schematic), so a DC-coupled mixer must tolerate both levels.
+
+What the bypass does not do
+  The pin carries half the source voltage in both modes, because the input stays matched, so MCG, MCS, MF and the sink see the same swing whatever the mode. The bypass therefore protects the outputs and the mixer, not the input devices. Its compression point meets +5 dBm only in the differential sense of the specification's definition: at that level the CG output is about 15 dB down and the CS output about 5 dB up, so the outputs are far from balanced. The CG output alone compresses at much lower levels, as it does in the normal mode, because MCG cuts off on the positive peaks of the pin. IIP3 in the bypass is lower than in the normal mode (linearity, below). The bypass also costs the normal mode 0.32 dB of noise figure at tt, 0.64 dB of gain at slow_hot and 0.08 pF at ``in``, through the junctions of the off steering devices (extracted, design notes).
 
 Linearity
 ---------
@@ -168,9 +202,9 @@ Layout
 
 .. figure:: elbal_layout.png
 
-   The drawn core, 347.2 x 441.5 um (153,310 um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
+   The drawn core, 347.2 x 491.8 um (170,774 um2, ``elbal.area_um2`` of ``signoff run signoff/elbal_layout.toml``).
 
-The core has its ports labelled on metal at the top cell: ``in``, ``outp``, ``outn``, ``iref``, ``vdd`` and ``vss``. One ptap ring on ``vss`` surrounds it. The bias decoupling capacitors are inside the core, so no external decoupling is needed beyond that of the supply.
+The core has its ports labelled on metal at the top cell: ``in``, ``outp``, ``outn``, ``iref``, ``byp``, ``vdd`` and ``vss``. ``make layout`` also writes its LEF abstract (``build/lef/elbal.lef``), CLASS BLOCK with each port as a pin on its own metal and obstruction over the rest, which ``signoff run signoff/elbal_layout.toml`` checks. One ptap ring on ``vss`` surrounds it. The bias decoupling capacitors are inside the core, so no external decoupling is needed beyond that of the supply.
 
 Application notes
 -----------------

@@ -636,6 +636,219 @@ These figures come from ``make records`` on the built input node (21 minutes). T
 
 With ``bias_swap`` applied, the transistors' gain at 500 MHz falls to 0.80 dB at tt while the model, fitted from the unchanged leaves, keeps 18.69 dB, and gain_err_db is 17.6 to 21.6 dB over the corners (the fault's run in the sign-off on a clean clone, extracted).
 
+Gain-step bypass
+----------------
+
+The bypass lowers the differential gain by about 13 dB for strong cable channels. The pin ``byp`` (0 V normal, ``vdd`` bypass) drives two inverters (``elbal_drv``), whose outputs ``byp_off`` and ``byp_on`` switch the block ``elbal_steer``. In the bypass, steering devices in parallel with the cascodes take most of each path's signal current at the cascode sources and return it to ``vdd``, so only a fixed share reaches the loads. Nothing is added at ``in``, and no switch sits in the signal path.
+
+What limits the linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before choosing the structure, the compression and the third-order products of the built core were taken apart on the schematic at tt. Compression comes from ngspice runs of the ``p1db`` deck of the previous stage with every node saved, and IIP3 from two tones at 500 and 510 MHz (-22 dBm each), with each part made the only nonlinear one by replacing the others with linear controlled sources of their operating-point gm, gmb and gds and fixed capacitances.
+
+In the normal mode the CG half compresses first. From -30 to -4 dBm the gain from ``in`` to ``outp`` falls 3.9 dB while that to ``outn`` rises 0.4 dB and ``v(in)`` itself rises 1.1 dB, because the input conductance falls. At -4 dBm the pin swings 0.26 V peak against MCG's 0.24 V of overdrive, so MCG cuts off on the positive peaks, and MA comes within about 0.05 V of its Vdsat on the negative ones.
+
+.. list-table:: IIP3 at 500 MHz with one part nonlinear (schematic, tt)
+   :header-rows: 1
+
+   * - Nonlinear part
+     - Normal mode (dBm)
+     - Bypass (dBm)
+   * - None
+     - +23.4
+     -
+   * - Cascodes MA, MB, MBLD (and in the bypass MAS, MBS), inputs linear
+     - +6.1
+     - +6.9
+   * - MCG alone
+     - +13.7
+     -
+   * - MCS alone
+     - +14.7
+     -
+   * - MF alone
+     - +14.8
+     -
+   * - The sink alone
+     - +24.1
+     -
+   * - The bias block alone
+     - +22.9
+     -
+   * - The whole circuit
+     - +9.0
+     - +7.1
+
+The cascode stage sets IIP3 in both modes. ``dcg`` swings 1.7 times as much as ``in`` and feeds its nonlinear voltage back to ``in`` through CN2, and ``x`` swings about twice as much as ``in`` across MB and MBLD. Each input device alone gives about +14 to +15 dBm referred to the pin. In the normal mode their terms partly cancel those of the cascodes. In the bypass the cascode nodes swing less, but MCG, MCS, MF and the sink still see the pin, which the match holds at half the source voltage in both modes, so the input-referred linearity does not rise with the step.
+
+Structure and sizes
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Job
+   * - MAS
+     - 14 x 32 um, L 0.6 um (fingers of MA)
+     - from ``dcg`` to ``vdd``, gate ``gsa``; 0.22 of the CG current reaches ``outp`` in the bypass
+   * - MBS
+     - 15 x 50 um, L 0.8 um (MB's device)
+     - from ``x`` to ``vdd``, gate ``gsb``; 0.11 of the CS current reaches ``outn``
+   * - MPA, MPB
+     - PMOS 400 um and 1000 um
+     - connect ``gsa`` to ``vb_cas`` and ``gsb`` to ``vb_casn`` in the bypass, about 10 ohm
+   * - MDA, MDB
+     - NMOS 4 um
+     - hold ``gsa`` and ``gsb`` at ``vss`` in the normal mode
+   * - CD with MSD, MUD
+     - MIM 17 x 17 um (0.45 pF), NMOS 60 um, PMOS 0.5 / 20 um
+     - capacitance on ``dcg`` in the bypass only; ``td`` held at ``vdd`` otherwise
+   * - MCG
+     - 3 x 73.6 um, fingers 9.2 um (were 8.5 um)
+     - centres the normal mode's gain balance over the corners with the off steering devices drawn
+   * - Driver
+     - two inverters, 16 / 8 um, and a weak pull-down on ``byp``
+     - ``byp_off`` (low in the bypass) and ``byp_on``; an open ``byp`` selects the normal mode
+
+MAS and MA share their source and, in the bypass, their gate, and have the same length and finger width, so the share that reaches ``outp`` is a ratio of widths, 128 / (128 + 448). MB and MBS are the same device, so ``outn`` receives 100 / (100 + 100 + 750) of MCS's current, half of the CG side's share. The step is therefore the same on both sides to first order and holds over the corners. The steering devices keep the cascodes' current density, so the outputs' DC level rises in the bypass, alike on both sides.
+
+Steering lowers the impedance of ``dcg`` more than that of ``x``, because the capacitance at ``dcg`` (CN2, CPHASE, MCG's drain) does not grow with the steering devices' width, while at ``x`` the wide MBS brings its own. Without CD, ``outp`` led ``outn`` by 9 deg at 860 MHz in the bypass. CD adds capacitance at ``dcg`` in the bypass alone, so the two time constants match again. In the normal mode the off steering devices and the extracted wiring of the band load ``dcg``, whose impedance is the higher, more than ``x``, so ``outp`` lost about 0.5 dB at 860 MHz at the slow corners. MCG's fingers grew from 8.5 to 9.2 um, which centres the gain balance over the corners again.
+
+Attempts
+~~~~~~~~
+
+Four structures were simulated on the schematic with the benches' source and load. The figures of the first three come from ngspice runs of modified copies of the schematic netlist at the four corners of the locked limits, with the same AC, ``.noise``, transient and two-tone decks as above. Those of the built one come from the benches of this project (``signoff sim`` on the schematic). The noise figure is the largest from 48 to 860 MHz at tt in the normal mode, against 4.24 dB without the bypass, and the compression point in the bypass is the differential one of a 2 us hold at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Step at 48 / 500 / 860 MHz, tt (dB)
+     - Bypass balance at 860 MHz, worst corner, nominal
+     - Normal NF at tt (dB)
+     - Bypass P1dB, IIP3 at tt (dBm)
+   * - The reviewed plan: MAS and MBS gated through small transmission gates
+     - 12.9 / 11.6 / 10.4
+     - -2.55 dB, 8.9 deg (tt)
+     - not taken
+     - not taken
+   * - MAS and MBS gated from the bias nets, each behind a series NMOS switch at its source (640 and 280 um), with a switched capacitor on the CG side
+     - 12.9 / 13.6 / 14.4
+     - -0.96 dB, 2.95 deg (slow_hot)
+     - 4.44
+     - not taken
+   * - A switched shunt at each output (PMOS 150 um and 40 ohm to ``vdd``), no steering
+     - 14.0 / 13.6 / 12.9
+     - +0.18 dB, 2.7 deg (tt)
+     - 4.26
+     - -1, +6.4
+   * - Built: MAS and MBS gated through 400 and 1000 um PMOS passes, CD on ``dcg`` in the bypass
+     - 13.16 / 13.01 / 12.88
+     - -0.36 dB, 1.0 deg (slow_cold, slow_hot)
+     - 4.48
+     - +5.9, +7.1
+
+The shunt at the outputs adds almost no noise in the normal mode, because nothing is added at ``dcg`` or ``x``. But its step follows the normal mode's output pole, since the bypass lowers the output impedance five times, so the step falls by about 1.4 dB across the band (1.6 to 1.8 dB at slow_hot with the real rppd). At large signals the cascodes must then carry the whole swing of MCS's current, ``x`` collapses, and the compression point falls to about -1 dBm. Steering at the cascode sources holds ``x`` and ``dcg`` low, keeps the output pole of the normal mode and holds the step within 0.5 dB over the band, at the price of the junctions on ``dcg`` and ``x``. The series switches of the second structure put their own junctions there and spread the step over the corners with their on-resistance.
+
+No structure reached the noise budget of the normal mode together with the bypass's own rows, and none raised IIP3. IIP3 stays in ``signoff/pending`` with these attempts, because the devices that set it (the cascode stage, then MCG and MCS at the pin) see the same swing in both modes.
+
+The normal mode with the bypass drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before and after come from ``signoff sim`` of the named bench on the extracted core, before on the tree of the previous stage and after on this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Budget
+   * - Capacitance at ``in``, 860 MHz, tt / fast_cold (``sparam``)
+     - 1.732 / 1.82 pF
+     - 1.809 / 1.899 pF
+     - at most +0.1 pF
+   * - Noise figure at tt, largest in band (``noise``)
+     - 4.09 dB
+     - 4.40 dB
+     - at most +0.1 dB, missed
+   * - S11 at fast_cold (``sparam``)
+     - -9.63 dB
+     - -9.35 dB
+     - -8 dB (row)
+   * - S11 behind the pad, 1 nH, fast_cold (``pad``)
+     - -9.74 dB
+     - -9.46 dB
+     - -9 dB
+   * - Least gain at slow_hot (``gain_drawn`` of ``signoff run signoff/elbal_layout.toml``)
+     - 16.61 dB
+     - 15.97 dB
+     - 13 dB (row)
+
+The capacitance at ``in`` grows by 0.08 pF, mostly through the gate-drain coupling of MCS to ``x``, which now carries MBS's junctions, and through the longer leads. The noise figure grows by 0.32 dB at 860 MHz, where the capacitance on ``dcg`` and ``x`` lets the noise of MA, MB and MBLD reach the outputs and lowers the gain of both paths. On the schematic at tt the shares of F - 1 at 860 MHz rose from 1.65 to 1.83 (``noise_devices``), with MB +0.05, MA +0.05, MCS +0.04 and the loads +0.04. The budget of 0.1 dB is missed and stays in ``signoff/pending``. The gain at slow_hot falls by 0.64 dB, which the later rework of MCS has to take into account.
+
+The output DC levels rise in the bypass, alike on both sides, because the loads carry only a fifth of the current (``dcop`` on the schematic in both configurations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``outp``, ``outn`` normal
+     - ``outp``, ``outn`` bypass
+     - ``in`` normal, bypass
+   * - tt
+     - 2.40, 2.40 V
+     - 3.10, 3.10 V
+     - 0.876, 0.880 V
+   * - slow_hot
+     - 2.00, 2.01 V
+     - 2.78, 2.78 V
+     - 0.963, 0.971 V
+   * - fast_cold
+     - 2.80, 2.80 V
+     - 3.42, 3.42 V
+     - 0.782, 0.786 V
+
+``in`` moves by 4 to 8 mV between the modes (``modeswitch`` of the sign-off run, extracted, 7.8 mV at slow_hot), because MA and MAS together carry MCG's current at a lower gate-source voltage, ``dcg`` rises by 0.2 V, and MCG's output conductance passes a little of it to ``in``.
+
+Compression with a settled bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``p1db`` bench holds two levels near the compression point for 1.65 us each, five times the slowest time constant of the board capacitor. On the schematic (``signoff sim`` of ``p1db`` in each configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, corner
+     - P1dB
+     - Mean of ``in``, small and the two levels
+     - ``outp``, ``outn`` alone at the point
+     - Least Vds - Vdsat of MA, MSINK, MCG
+   * - normal, tt
+     - -3.55 dBm
+     - 0.876, 0.950, 1.003 V
+     - -4.10, +1.38 dB
+     - -0.33, 0.11, 0.30 V
+   * - bypass, tt
+     - +5.93 dBm
+     - 0.881, 1.539, 1.809 V
+     - -14.65, +4.81 dB
+     - 0.43, 0.03, -0.11 V
+   * - normal, slow_cold
+     - -4.73 dBm
+     - 0.931, 0.975, 1.009 V
+     - -3.85, +1.11 dB
+     - -0.39, 0.15, -0.03 V
+   * - bypass, slow_cold
+     - +5.74 dBm
+     - 0.936, 1.502, 1.742 V
+     - -15.06, +4.81 dB
+     - 0.26, 0.08, -0.09 V
+
+The mean of ``in`` rises by up to 0.9 V at the bypass's compression point, because MCG cuts off on the positive peaks and the board capacitor charges. The old 60 ns runs read 0.6 dB high in the normal mode and 2.5 to 3.2 dB high in the bypass. In the normal mode MA leaves saturation at the negative peaks near compression. In the bypass MCG does, and the CG output is then 15 dB down while the CS output is 5 dB up, so the differential figure meets +5 dBm only because the two halves move in opposite directions. The datasheet says so.
+
 Failures met on the way
 -----------------------
 
@@ -730,3 +943,24 @@ Drawing the pad
 
 Fault patches after the resize
   The new sizes of MCS, MCG and MCSR sit beside the lines that ``mbld_ratio`` and ``mf_wide_fed`` change, so their context no longer matched and they applied only with fuzz. Both were rewritten against the new files with the same change, and every patch in ``tests/faults/`` applies exactly again.
+
+Steering gates behind small switches
+  The first bypass took the steering devices' gates to ``vb_cas`` and ``vb_casn`` through transmission gates of 40 um PMOS and 10 um NMOS. Through that resistance the gates of MAS and MBS followed their sources instead of the cascode gates, and the step fell from 12.9 dB at 48 MHz to 10.4 dB at 860 MHz, with 2.55 dB of imbalance and 8.9 deg of phase error in the bypass (schematic, tt). The gates now go through PMOS passes of 400 and 1000 um.
+
+Steering faster on one side
+  With the gates fixed, the bypass left ``outp`` 9 deg ahead of ``outn`` at 860 MHz, because steering lowers the impedance of ``dcg`` more than that of ``x``, and the fixed capacitance at ``dcg`` no longer sets a pole near that of ``x``. CD (0.45 pF) is switched onto ``dcg`` in the bypass only, which brings the phase error to 1 deg at the worst corner.
+
+Junctions of the off steering devices
+  In the normal mode the junctions and wiring of the off steering band moved the balance at 860 MHz. On the schematic the phase error rose by about 1 deg, and CPHASE was first grown to 8 x 8 um for it. On the extracted core that left ``outp`` 1.02 dB weak on average over 30 samples at slow_hot, and 21 of the 120 samples of the sign-off run failed gain_imbalance (1.29 dB at worst). CPHASE went back to 5 x 5 um, and MCG's fingers grew from 8.5 to 9.2 um, which took the worst sample over the four corners to 0.71 dB (``balance`` with 30 samples, extracted).
+
+Noise through the pull-up of td
+  CD hangs from ``dcg`` to ``td``, which a PMOS holds at ``vdd`` in the normal mode. With a 2 um pull-up its channel noise reached ``dcg`` through CD and added 0.03 to F - 1 at 860 MHz (``noise_devices``, schematic, tt). The pull-up is now 0.5 um wide and 20 um long, and its share fell below 0.001.
+
+Series switches that spread the step
+  Steering through NMOS switches at the steering devices' sources kept their gates on the bias nets, but the switches' on-resistance grows at 3.0 V and 85 C, so the step spread from 11.8 to 14.9 dB over the corners and the bypass phase error reached 4.3 deg at slow_hot. The gates were switched instead.
+
+A settled compression point
+  Each ``p1db`` level used to run 60 ns from the small-signal operating point. Held for 1.65 us, the bypass's levels settled with the mean of ``in`` up to 0.9 V higher, and the compression point 2.5 to 3.2 dB lower than the short runs gave. The bench now takes the figure from held levels only, and runs them on a netlist whose parallel fingers are merged into one instance with m, which the kit's subcircuit passes to its one PSP instance, so the operating point and the small-signal gain agree to 1e-9 V and 1e-8 dB and the run is five times faster.
+
+Gate lines of the planted MF faults
+  The fifteen times taller MF of ``mf_wide`` and ``mf_wide_fed`` put its gate line at the top of the new steering band, where it touched the gate bars of MAS and MBS, and LVS of the patched copies failed. Both patches move CF's tabs further from the capacitor and span the gate line over MF.

@@ -231,7 +231,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At ff, 3.0 V, 85 C with bcs passives, the gain imbalance of 30 extracted samples has a mean of 0.63 dB and a sigma of 0.12 dB, so about one part in a thousand would exceed 1 dB.
      - gain_imbalance at a legal operating point.
      - Not centred on purpose in this stage. The rework of MCS and MCG takes it, over every corner and crossing. The figures before and after the bypass are recorded.
-     - ``balance`` with 30 samples at that crossing on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner ff_hot_lo``), before and after the bypass: mean 0.636 and 0.171 dB, sigma 0.131 and 0.101 dB, worst 0.912 and 0.416 dB. The off steering devices load ``x`` more than ``dcg``, which moved the imbalance there towards zero, and the phase error's worst sample from 0.82 to 1.34 deg.
+     - ``balance`` with 30 samples at that crossing on the extracted core (``signoff sim signoff/crossings/elbal_crossings.toml balance --corner ff_hot_lo``), before and after the bypass: mean 0.636 and 0.574 dB, sigma 0.131 and 0.130 dB, worst 0.912 and 0.841 dB.
    * - I4
      - The pin's 1.65 pF budget was spent before the bypass, so no bypass device could fit it.
      - A budget row that could not be met.
@@ -275,7 +275,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - G1
      - The planned gates of the steering devices reached ``vb_cas`` and ``vb_casn`` through small transmission gates. Across that resistance the gates follow their sources, and the step fell to 12.9, 11.6 and 10.4 dB at 48, 500 and 860 MHz with 8.9 deg of phase error (schematic, tt).
      - Blocks the step, its flatness and the bypass phase row.
-     - The gates are driven through PMOS passes of 400 and 1000 um (about 10 ohm), the NMOS halves were dropped, and the pull-downs are 4 um. Steering then left ``outp`` 9 deg ahead, because it lowers the impedance of ``dcg`` more than that of ``x``, so CD (0.45 pF) is switched onto ``dcg`` in the bypass, and CPHASE grew to 8 x 8 um for the normal mode.
+     - The gates are driven through PMOS passes of 400 and 1000 um (about 10 ohm), the NMOS halves were dropped, and the pull-downs are 4 um. Steering then left ``outp`` 9 deg ahead, because it lowers the impedance of ``dcg`` more than that of ``x``, so CD (0.45 pF) is switched onto ``dcg`` in the bypass. MCG's fingers grew from 8.5 to 9.2 um to centre the normal mode's gain balance with the off steering devices drawn.
      - ``step`` and ``balance`` with 30 samples in the bypass at every corner of the sign-off run of ``signoff/elbal_bypass.toml``.
    * - G2
      - The input-referred linearity does not rise with the step, because MCG and MCS see the pin in both modes. The reviewer's reduced core gave IIP3 +7.2 dBm normal and +6.4 dBm bypass.

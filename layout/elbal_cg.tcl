@@ -1,10 +1,10 @@
 # Elbal CG block
 
 # Device sizes (MOS w is the width of one finger)
-set mcg_size    {w 8.5 l 0.45 nf 8}
+set mcg_size    {w 9.2 l 0.45 nf 8}
 set msink_size  {w 9.375 l 0.45 nf 8}
 set rsink_size  {w 2 l 6}
-set cphase_size {w 8 l 8}
+set cphase_size {w 5 l 5}
 set cn2_size    {w 14 l 14}
 
 # Draw the CG devices

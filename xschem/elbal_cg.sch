@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {elbal_cg} -240 -300 0 0 0.5 0.5 {}
-T {3 x 68u: gm+gmb 16 mS at 1.9 mA, matches gmCS/2} 90 -145 0 0 0.3 0.3 {}
+T {3 x 73.6u: gm+gmb 16.5 mS at 1.9 mA, gain balance centred over the corners with the bypass drawn} 90 -145 0 0 0.3 0.3 {}
 T {4 x 75u: 1.9 mA, 0.2 V above Vdsat at tt} 90 15 0 0 0.3 0.3 {}
 T {4 x 810 ohm: sink noise term 0.3, units shared with RN1} -10 140 0 1 0.3 0.3 {}
 T {CN2 0.3 pF: dcg follows in at 1.7, so it cancels 0.2 pF at in} -180 -240 0 0 0.3 0.3 {}
-T {CPHASE 0.1 pF and CN2's load set the dcg pole for phase balance with x} 190 -150 0 0 0.3 0.3 {}
+T {CPHASE 0.04 pF and CN2's load set the dcg pole for phase balance with x} 190 -150 0 0 0.3 0.3 {}
 N -200 -100 -20 -100 {lab=vg_cg}
 N -200 60 -20 60 {lab=vb_sink}
 N 20 -130 20 -180 {lab=dcg}
@@ -29,7 +29,7 @@ C {ipin.sym} -200 -100 0 0 {name=p3 lab=vg_cg sim_pinnumber=3}
 C {ipin.sym} -200 60 0 0 {name=p4 lab=vb_sink sim_pinnumber=4}
 C {iopin.sym} 240 220 0 0 {name=p5 lab=vss sim_pinnumber=5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MCG[1:3]
-w=68u
+w=73.6u
 l=0.45u
 ng=8
 m=1
@@ -58,8 +58,8 @@ C {lab_pin.sym} 120 -100 2 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 60 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 160 -140 0 0 {name=CPHASE
 model=cap_cmim
-w=8u
-l=8u
+w=5u
+l=5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 160 -110 3 0 {name=l4 sig_type=std_logic lab=vss}
