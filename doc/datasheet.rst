@@ -10,9 +10,9 @@ Features
 - Noise cancelling: common-gate input stage, common-source stage on the same input
 - No inductor, core area 0.171 mm2 (347 x 492 um) with bias and decoupling
 - Gain-step bypass of 12.5 to 13.2 dB, flat within 0.5 dB from 48 to 860 MHz, selected by one CMOS pin
-- Differential gain 16.6 dB or more into the mixer load, noise figure 4.7 dB or less, S11 -9.6 dB or less at every corner
-- Gain imbalance under 0.72 dB and phase error under 1.4 degrees at 860 MHz with mismatch
-- Input 1 dB compression point -4.3 dBm or more at 500 MHz
+- Differential gain 16.1 dB or more into the mixer load, noise figure 5.1 dB or less, S11 -9.3 dB or less at every corner
+- Gain imbalance under 0.72 dB and phase error under 2.3 degrees at 860 MHz with mismatch
+- Input 1 dB compression point -4.6 dBm or more at 500 MHz, each level held until the input's bias has settled
 - 21 mW from 3.3 V, including the 100 uA reference
 - Stable for any source from 50 to 100 ohm
 - IIP3 of 9.3 dBm with tones at 300 and 500 MHz (transistors, tt), IIP2 of 8.0 dBm at 200 MHz
@@ -139,7 +139,7 @@ Using the bypass in a gain control
   Treat the bypass as the first step of the tuner's gain range. Set ``byp`` high when the wanted channel or the total power of the cable channels at the antenna approaches the normal mode's compression point (about -4 dBm at 500 MHz at the worst corner), and give the step back after the mixer. The noise figure in the bypass is 12 to 14 dB, which a strong channel affords. After either edge of ``byp`` (1 ns edges through 100 ohm) both outputs are within 0.25 dB of their new amplitude after 1 us, and the DC level of ``in`` moves by 8 mV at most, so the board capacitor sees no step. Change the mode outside a symbol the demodulator is using. The outputs' DC level rises by 0.6 to 0.8 V in the bypass, alike on both sides (``dcop`` on the schematic), so a DC-coupled mixer must tolerate both levels.
 
 What the bypass does not do
-  The pin carries half the source voltage in both modes, because the input stays matched, so MCG, MCS, MF and the sink see the same swing whatever the mode. The bypass therefore protects the outputs and the mixer, not the input devices. Its compression point meets +5 dBm only in the differential sense of the specification's definition: at that level the CG output is about 15 dB down and the CS output about 5 dB up, so the outputs are far from balanced. The CG output alone compresses at much lower levels, as it does in the normal mode, because MCG cuts off on the positive peaks of the pin. IIP3 in the bypass is lower than in the normal mode (linearity, below). The bypass also costs the normal mode 0.32 dB of noise figure at tt, 0.64 dB of gain at slow_hot and 0.08 pF at ``in``, through the junctions of the off steering devices (extracted, design notes).
+  The pin carries half the source voltage in both modes, because the input stays matched, so MCG, MCS, MF and the sink see the same swing whatever the mode. The bypass therefore protects the outputs and the mixer, not the input devices. Its compression point meets +5 dBm only in the differential sense of the specification's definition: at that level the CG output is 12 to 16 dB down and the CS output about 5 dB up, so the outputs are far from balanced. The CG output alone compresses at much lower levels, as it does in the normal mode, because MCG cuts off on the positive peaks of the pin. IIP3 in the bypass is lower than in the normal mode (linearity, below). The bypass also costs the normal mode 0.28 dB of noise figure at tt, 0.44 dB of gain at slow_hot and 0.08 pF at ``in``, through the junctions of the off steering devices (extracted, design notes).
 
 Linearity
 ---------
@@ -171,6 +171,8 @@ Two-tone intermodulation is recorded with the model at every corner by ``make re
      - 6.0
 
 With tones 1 MHz apart, the model's IIP3 lies between 4.3 dBm (fast_cold, 500 MHz) and 5.4 dBm (tt) where it could be taken, and its IIP2 from the difference product between 1.3 and 4.2 dBm. At 19 of the 35 points of the records one or both third-order sidebands of a 1 MHz pair fall below the records' floor, at slow_hot and slow_cold below 500 MHz in both, so no IIP3 is given there and the records list those points as failed. The two sidebands are far from equal, as the review of the drawn core found for the transistors. Three two-tone runs of the extracted transistors check the model. With the tones at 300 and 500 MHz at tt the transistors give 9.3 dBm of IIP3, and at 860 MHz at fast_cold 6.8 dBm, so the model reads 0.8 and 2.4 dB low there. At 500 MHz at tt both third-order sidebands of the transistors fall below the floor. The model's IIP2 agrees with the transistors' within 1.7 dB at every check.
+
+In the bypass the input linearity does not rise with the step. Two tones at 499.5 and 500.5 MHz, -10 dBm each, give IIP3 of +3.9 dBm on the extracted core at tt (``twotone`` of ``signoff/elbal_bypass.toml``, run by hand), while the normal mode gives +9.0 dBm on the schematic at tt with tones at 500 and 510 MHz (design notes, gain-step bypass), because the pin carries the same swing in both modes and the cascodes no longer cancel part of the input devices' products. The records above hold the normal mode only, and they were made on the core before the bypass was drawn and were not rerun with it.
 
 The in-band IIP2 is set by MCS. The second-order currents that the two paths make at their own outputs are nearly equal and appear in common mode, and what remains in the differential output is the second-order current of MCS, which the noise cancelling does not remove. With MCS replaced by a linear transconductance of the same gain, IIP2 at 200 MHz read about +26 dBm instead of +8 dBm in the review of the drawn core (transistors, extracted, tt). IIP2 rises as MCS runs at a higher overdrive, because a square-law device's second-order current falls against its transconductance as its overdrive rises. A narrower MCS at the same current therefore raises IIP2 and lowers the input capacitance, at the cost of gain and noise. The input-node attempts of the design notes show this on the schematic: +7.65 dBm for the reference, +7.89 dBm for the built core and +8.31 dBm for the narrowest MCS (``twotone`` at tt, tones at 300 and 500 MHz, product at 200 MHz). With the tones at 300 and 500 MHz at tt, the extracted core gives IIP2 of +7.97 dBm at 200 MHz and +9.38 dBm at 800 MHz (``twotone``, run by hand with ``signoff sim``).
 
@@ -257,7 +259,7 @@ Input pad and bond wire
 Using the model
 ---------------
 
-``model/elbal.va`` is a Verilog-A model of the whole LNA with the same pins. It carries the input admittance, the gain of both paths with their poles, the gate bounce of the bias nets, the noise of each device as a current, and the second- and third-order terms of MCG, MCS and MF. The ``model`` bench of ``signoff/elbal.toml`` fits it from the five leaf cells at one corner and writes the card:
+``model/elbal.va`` is a Verilog-A model of the whole LNA in the normal mode, with the same pins except ``byp``. It holds neither the bypass nor the junctions of the off steering devices. It carries the input admittance, the gain of both paths with their poles, the gate bounce of the bias nets, the noise of each device as a current, and the second- and third-order terms of MCG, MCS and MF. The ``model`` bench of ``signoff/elbal.toml`` fits it from the five leaf cells at one corner and writes the card:
 
 ::
 

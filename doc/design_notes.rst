@@ -757,7 +757,7 @@ No structure reached the noise budget of the normal mode together with the bypas
 The normal mode with the bypass drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before and after come from ``signoff sim`` of the named bench on the extracted core, before on the tree of the previous stage and after on this one.
+Before comes from ``signoff sim`` of the named bench on the extracted core of the previous stage, and after from the sign-off run of this one (``.ci/run`` on a clean clone). The extracted figures in the earlier sections of these notes predate the bypass.
 
 .. list-table::
    :header-rows: 1
@@ -768,26 +768,26 @@ Before and after come from ``signoff sim`` of the named bench on the extracted c
      - Budget
    * - Capacitance at ``in``, 860 MHz, tt / fast_cold (``sparam``)
      - 1.732 / 1.82 pF
-     - 1.809 / 1.899 pF
+     - 1.806 / 1.899 pF
      - at most +0.1 pF
    * - Noise figure at tt, largest in band (``noise``)
      - 4.09 dB
-     - 4.40 dB
+     - 4.37 dB
      - at most +0.1 dB, missed
    * - S11 at fast_cold (``sparam``)
      - -9.63 dB
-     - -9.35 dB
+     - -9.33 dB
      - -8 dB (row)
    * - S11 behind the pad, 1 nH, fast_cold (``pad``)
      - -9.74 dB
-     - -9.46 dB
+     - -9.42 dB
      - -9 dB
    * - Least gain at slow_hot (``gain_drawn`` of ``signoff run signoff/elbal_layout.toml``)
      - 16.61 dB
-     - 15.97 dB
+     - 16.17 dB
      - 13 dB (row)
 
-The capacitance at ``in`` grows by 0.08 pF, mostly through the gate-drain coupling of MCS to ``x``, which now carries MBS's junctions, and through the longer leads. The noise figure grows by 0.32 dB at 860 MHz, where the capacitance on ``dcg`` and ``x`` lets the noise of MA, MB and MBLD reach the outputs and lowers the gain of both paths. On the schematic at tt the shares of F - 1 at 860 MHz rose from 1.65 to 1.83 (``noise_devices``), with MB +0.05, MA +0.05, MCS +0.04 and the loads +0.04. The budget of 0.1 dB is missed and stays in ``signoff/pending``. The gain at slow_hot falls by 0.64 dB, which the later rework of MCS has to take into account.
+The capacitance at ``in`` grows by 0.08 pF, mostly through the gate-drain coupling of MCS to ``x``, which now carries MBS's junctions, and through the longer leads. The noise figure grows by 0.28 dB at 860 MHz, where the capacitance on ``dcg`` and ``x`` lets the noise of MA, MB and MBLD reach the outputs and lowers the gain of both paths. On the schematic at tt the shares of F - 1 at 860 MHz rose from 1.65 to 1.83 (``noise_devices``), with MB +0.05, MA +0.05, MCS +0.04 and the loads +0.04. The budget of 0.1 dB is missed and stays in ``signoff/pending``. The gain at slow_hot falls by 0.44 dB, which the later rework of MCS has to take into account.
 
 The output DC levels rise in the bypass, alike on both sides, because the loads carry only a fifth of the current (``dcop`` on the schematic in both configurations):
 
@@ -811,7 +811,12 @@ The output DC levels rise in the bypass, alike on both sides, because the loads 
      - 3.42, 3.42 V
      - 0.782, 0.786 V
 
-``in`` moves by 4 to 8 mV between the modes (``modeswitch`` of the sign-off run, extracted, 7.8 mV at slow_hot), because MA and MAS together carry MCG's current at a lower gate-source voltage, ``dcg`` rises by 0.2 V, and MCG's output conductance passes a little of it to ``in``.
+``in`` moves by 4 to 8 mV between the modes (``modeswitch`` of the sign-off run, extracted, 7.7 mV at slow_hot), because MA and MAS together carry MCG's current at a lower gate-source voltage, ``dcg`` rises by 0.2 V, and MCG's output conductance passes a little of it to ``in``.
+
+Two tones in the bypass
+~~~~~~~~~~~~~~~~~~~~~~~
+
+One two-tone transient of the extracted core in the bypass at tt (``signoff sim signoff/elbal_bypass.toml twotone --corner tt --at amp=0.2449``, tones at 499.5 and 500.5 MHz, -10 dBm available each) gives third-order sidebands of -27.8 dBc (lower) and -30.2 dBc (upper), 23.3 and 20.9 dB over the floor, so IIP3 is +3.9 dBm from the worse sideband and +5.1 dBm from the other. At -15 dBm per tone the upper sideband stood only 19.7 dB over the floor, so that run gives no figure. IIP2 is +9.7 dBm for the sum product and +2.6 dBm for the difference product. The goal of +15 dBm is missed by 11 dB. The cascode stage and the input devices set it, as the ablation above shows, and the step cannot move them, because the pin carries the same swing in both modes. The miss stays in ``signoff/pending``.
 
 Compression with a settled bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -848,6 +853,11 @@ The ``p1db`` bench holds two levels near the compression point for 1.65 us each,
      - 0.26, 0.08, -0.09 V
 
 The mean of ``in`` rises by up to 0.9 V at the bypass's compression point, because MCG cuts off on the positive peaks and the board capacitor charges. The old 60 ns runs read 0.6 dB high in the normal mode and 2.5 to 3.2 dB high in the bypass. In the normal mode MA leaves saturation at the negative peaks near compression. In the bypass MCG does, and the CG output is then 15 dB down while the CS output is 5 dB up, so the differential figure meets +5 dBm only because the two halves move in opposite directions. The datasheet says so.
+
+CI time
+~~~~~~~
+
+With the bypass configuration, the settled ``p1db`` in both modes and ``modeswitch``, the first full sign-off of ``signoff/elbal.toml`` took 41 minutes (162 CPU minutes), most of it in the transients of ``pad`` (36 runs), ``tran``, ``stab`` and the stability faults. These now run on the netlist with its parallel fingers merged (``measure/merged.py``), and ``.ci/run`` on a clean clone with an empty HOME took 23 min 45 s (99 CPU minutes on 8 cores), while one more core ran the two-tone record above.
 
 Failures met on the way
 -----------------------

@@ -236,7 +236,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The pin's 1.65 pF budget was spent before the bypass, so no bypass device could fit it.
      - A budget row that could not be met.
      - The bypass may add at most 0.1 pF at ``in`` at 860 MHz in the normal mode, printed before and after. The steering devices sit at ``dcg`` and ``x``, so ``in`` sees only MCS's gate-drain coupling to ``x`` and the longer leads.
-     - ``sparam`` at tt and fast_cold on the extracted core before and after the bypass: 1.732 to 1.809 pF and 1.82 to 1.90 pF (design notes, gain-step bypass).
+     - ``sparam`` at tt and fast_cold on the extracted core before and after the bypass: 1.732 to 1.806 pF and 1.82 to 1.90 pF (design notes, gain-step bypass).
    * - I7
      - MA's headroom during compression was not printed, while ``dcg`` swings with the signal.
      - A large-signal limit may hide behind the compression figure.
@@ -281,7 +281,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The input-referred linearity does not rise with the step, because MCG and MCS see the pin in both modes. The reviewer's reduced core gave IIP3 +7.2 dBm normal and +6.4 dBm bypass.
      - The bypass does not protect the input devices of a strong channel.
      - No fix within the structure. The IIP3 goal of +15 dBm stays in ``signoff/pending`` with three recorded attempts, and the datasheet says that the bypass protects the outputs and the mixer, not the input devices.
-     - ``twotone`` in the bypass at tt on the extracted core (design notes), and the attempts on the schematic.
+     - ``twotone`` in the bypass at tt on the extracted core (``signoff sim signoff/elbal_bypass.toml twotone --corner tt --at amp=0.2449``): IIP3 +3.9 dBm against +15 dBm. The attempts on the schematic are in the design notes.
    * - G3
      - The P1dB row of the bypass passes only because the halves compress and expand in opposite directions. At +5 dBm the CG output is about 13 dB down and the CS output about 5 dB up, so the outputs are far from balanced.
      - The passing figure does not describe a working balun at that level.
@@ -295,8 +295,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - G5
      - The steering devices' junctions on ``dcg`` and ``x`` raise the normal-mode noise figure at 860 MHz (0.14 dB in the reviewer's core) and cost gain.
      - The 0.1 dB budget of the normal mode.
-     - Not met. The built bypass adds 0.32 dB at tt on the extracted core. Three structures were tried (design notes, attempts): steering through series switches at the steering sources (+0.21 dB, schematic), a switched shunt at the outputs (+0.02 dB, but its step follows the output pole and its compression point falls to -1 dBm) and the built one (+0.25 dB, schematic). The miss stays in ``signoff/pending``.
-     - ``noise`` at tt on the extracted core before and after the bypass (4.09 and 4.40 dB).
+     - Not met. The built bypass adds 0.28 dB at tt on the extracted core. Three structures were tried (design notes, attempts): steering through series switches at the steering sources (+0.21 dB, schematic), a switched shunt at the outputs (+0.02 dB, but its step follows the output pole and its compression point falls to -1 dBm) and the built one (+0.25 dB, schematic). The miss stays in ``signoff/pending``.
+     - ``noise`` at tt on the extracted core before and after the bypass (4.09 dB, and 4.37 dB in the sign-off run of ``.ci/run``).
    * - G6
      - The outputs' DC level rises by 0.6 to 0.7 V in the bypass, to about 0.2 V under ``vdd``.
      - A DC-coupled mixer would see its switches' drive change with the mode.

@@ -13,36 +13,36 @@
      - Limit
    * - S11 behind the pad
      - 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz
-     - -10.14
-     - -10.14
-     - -9.74
+     - -9.85
+     - -9.85
+     - -9.42
      - dB
      - -8 dB max
    * - Noise figure behind the pad
      - 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz
-     - 3.29
-     - 4.13
-     - 4.76
+     - 3.52
+     - 4.41
+     - 5.15
      - dB
      - 5.5 dB max
    * - Least real part of Yin
      - bond wire, pad and core, 10 MHz to 20 GHz, 1 and 3 nH
-     - 0.0053
-     - 0.0295
-     - 0.0571
+     - 0.0046
+     - 0.0260
+     - 0.0505
      - mS
      - 0 mS min
    * - Ring ratio behind the pad
      - 1 and 3 nH, source 50, 75 and 100 ohm
-     - 0.0025
-     - 0.0027
-     - 0.0031
+     - 0.0028
+     - 0.0030
+     - 0.0033
      -
      - 0.1 max
    * - Return ratio of the MF and CN2 loops
      - largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm
-     - 0.104
-     - 0.115
-     - 0.126
+     - 0.123
+     - 0.138
+     - 0.152
      -
      - 0.5 max

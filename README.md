@@ -37,16 +37,16 @@ The table comes from `signoff run signoff/elbal.toml` (the run of `make test`), 
 <!-- results: written by doc/results.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Differential voltage gain | least from 48 to 860 MHz | 16.61 | 17.69 | 18.88 | dB | 13 dB min |
-| Transient gain at 500 MHz | after power-up, -40 dBm tone, weaker output doubled | 17.74 | 18.36 | 19.85 | dB | 13 dB min |
-| Noise figure | largest from 48 to 860 MHz, source at 290 K | 3.25 | 4.09 | 4.71 | dB | 5.5 dB max |
-| S11 against 75 ohm | largest from 48 to 860 MHz | -9.96 | -9.96 | -9.63 | dB | -8 dB max |
-| Gain imbalance | 860 MHz, 30 mismatch samples a corner | 0.01 | 0.28 | 0.72 | dB | 1 dB max |
-| Phase error from 180 degrees | 860 MHz, 30 mismatch samples a corner | 0.30 | 0.60 | 1.30 | deg | 5 deg max |
-| Input 1 dB compression point | 500 MHz, available source power | -4.3 | -2.7 | -1.7 | dBm | -22 dBm min |
+| Differential voltage gain | least from 48 to 860 MHz | 16.17 | 17.37 | 18.59 | dB | 13 dB min |
+| Transient gain at 500 MHz | after power-up, -40 dBm tone, weaker output doubled | 17.59 | 18.25 | 19.76 | dB | 13 dB min |
+| Noise figure | largest from 48 to 860 MHz, source at 290 K | 3.48 | 4.37 | 5.10 | dB | 5.5 dB max |
+| S11 against 75 ohm | largest from 48 to 860 MHz | -9.69 | -9.69 | -9.33 | dB | -8 dB max |
+| Gain imbalance | 860 MHz, 30 mismatch samples a corner | 0.01 | 0.21 | 0.71 | dB | 1 dB max |
+| Phase error from 180 degrees | 860 MHz, 30 mismatch samples a corner | 0.67 | 1.20 | 2.25 | deg | 5 deg max |
+| Input 1 dB compression point | 500 MHz, available source power | -4.6 | -3.4 | -2.6 | dBm | -22 dBm min |
 | Supply power | tt only, reference current included |  | 20.94 |  | mW | 24 mW max |
-| Ring ratio after an input pulse | source 50, 75 and 100 ohm | 0.0025 | 0.0027 | 0.0031 |  | 0.1 max |
-| Model gain error | 500 MHz, model against the transistors | 0.08 | 0.09 | 0.09 | dB | 0.5 dB max |
+| Ring ratio after an input pulse | source 50, 75 and 100 ohm | 0.0028 | 0.0030 | 0.0033 |  | 0.1 max |
+| Model gain error | 500 MHz, model against the transistors | 0.00 | 0.04 | 0.09 | dB | 0.5 dB max |
 <!-- end of results -->
 
 The stretch rows are missed: the noise figure at tt is above 4 dB, and S11 at the worst corner above -10 dB (`signoff/pending`, with three recorded attempts in the design notes). Schematic figures of the same benches are in the design notes.
@@ -56,11 +56,11 @@ The same run holds the rows of the project's own, which are not in the locked li
 <!-- own rows: written by doc/results.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| S11 behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | -10.14 | -10.14 | -9.74 | dB | -8 dB max |
-| Noise figure behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | 3.29 | 4.13 | 4.76 | dB | 5.5 dB max |
-| Least real part of Yin | bond wire, pad and core, 10 MHz to 20 GHz, 1 and 3 nH | 0.0053 | 0.0295 | 0.0571 | mS | 0 mS min |
-| Ring ratio behind the pad | 1 and 3 nH, source 50, 75 and 100 ohm | 0.0025 | 0.0027 | 0.0031 |  | 0.1 max |
-| Return ratio of the MF and CN2 loops | largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm | 0.104 | 0.115 | 0.126 |  | 0.5 max |
+| S11 behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | -9.85 | -9.85 | -9.42 | dB | -8 dB max |
+| Noise figure behind the pad | 1 nH bond wire, pad and ESD diodes, largest from 48 to 860 MHz | 3.52 | 4.41 | 5.15 | dB | 5.5 dB max |
+| Least real part of Yin | bond wire, pad and core, 10 MHz to 20 GHz, 1 and 3 nH | 0.0046 | 0.0260 | 0.0505 | mS | 0 mS min |
+| Ring ratio behind the pad | 1 and 3 nH, source 50, 75 and 100 ohm | 0.0028 | 0.0030 | 0.0033 |  | 0.1 max |
+| Return ratio of the MF and CN2 loops | largest from 10 MHz to 20 GHz, source 50, 75 and 100 ohm | 0.123 | 0.138 | 0.152 |  | 0.5 max |
 <!-- end of own rows -->
 
 ![Gain, S11 and noise figure at the four corners](doc/elbal_ac.png)
@@ -86,14 +86,36 @@ A tuner's gain control uses the bypass as the first step of its gain range. When
 The tables come from `signoff run signoff/elbal_bypass.toml` (the run of `make test`), which drives `byp` high at the four corners of the locked limits on the extracted core and includes neither the locked limits nor `signoff/elbal.toml`. The rows are the project's own.
 
 <!-- bypass rows: written by doc/results.py, do not edit by hand -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Gain step at 48 MHz | normal minus bypass | 12.98 | 13.17 | 13.20 | dB | 12 to 15 dB |
+| Gain step at 500 MHz | normal minus bypass | 12.77 | 13.03 | 13.10 | dB | 12 to 15 dB |
+| Gain step at 860 MHz | normal minus bypass | 12.56 | 12.90 | 13.03 | dB | 12 to 15 dB |
+| Spread of the gain step | largest minus least of the three | 0.17 | 0.27 | 0.43 | dB | 1.5 dB max |
+| S11 against 75 ohm | largest from 48 to 860 MHz | -9.97 | -9.95 | -9.55 | dB | -8 dB max |
+| Noise figure | largest from 48 to 860 MHz, source at 290 K | 11.72 | 13.18 | 14.17 | dB | 21 dB max |
+| Gain imbalance | 860 MHz, 30 mismatch samples a corner | 0.00 | 0.36 | 0.66 | dB | 1 dB max |
+| Phase error from 180 degrees | 860 MHz, 30 mismatch samples a corner | 0.00 | 0.54 | 2.33 | deg | 5 deg max |
+| Input 1 dB compression point | 500 MHz, levels held five time constants | 5.2 | 6.1 | 7.1 | dBm | 5 dBm min |
+| Change of the DC level of in | between the two modes | 3.97 | 4.91 | 7.69 | mV | 10 mV max |
+| Settling after each edge of byp | outputs 1 us after the edge against their new amplitude | 0.09 | 0.15 | 0.23 | dB | 0.5 dB max |
+| Return to the normal mode | outputs at the end against their first amplitude | 0.002 | 0.011 | 0.048 | dB | 0.5 dB max |
+| Supply power | every corner, reference current included | 19.49 | 21.60 | 23.51 | mW | 24 mW max |
 <!-- end of bypass rows -->
 
 Both modes side by side, from the same two runs (worst over the corners and mismatch samples):
 
 <!-- both modes: written by doc/results.py, do not edit by hand -->
+| Parameter | Normal typ | Normal worst | Bypass typ | Bypass worst | Unit |
+|---|---|---|---|---|---|
+| Noise figure, largest from 48 to 860 MHz | 4.37 | 5.10 | 13.18 | 14.17 | dB |
+| S11, largest from 48 to 860 MHz | -9.69 | -9.33 | -9.95 | -9.55 | dB |
+| Gain imbalance at 860 MHz, with mismatch | 0.21 | 0.71 | 0.36 | 0.66 | dB |
+| Phase error at 860 MHz, with mismatch | 1.20 | 2.25 | 0.54 | 2.33 | deg |
+| Input 1 dB compression point at 500 MHz | -3.39 | -4.58 | 6.11 | 5.16 | dBm |
 <!-- end of both modes -->
 
-The bypass meets +5 dBm of compression only in the differential sense of the specification's definition. At that level the CG output is about 15 dB down and the CS output about 5 dB up (`p1db` prints each output's own compression), so the outputs are far from balanced, and the input linearity does not rise with the step: IIP3 in the bypass is lower than in the normal mode, because the input devices see the same swing and the cascodes no longer cancel part of their products. The IIP3 goal of +15 dBm stands in `signoff/pending`. The bypass protects the outputs and the mixer, not the input devices. It costs the normal mode 0.32 dB of noise figure at tt (against a budget of 0.1 dB, in `signoff/pending`), 0.64 dB of gain at slow_hot and 0.08 pF at `in`, through the junctions of the off steering devices on `dcg` and `x` (extracted, design notes).
+The bypass meets +5 dBm of compression only in the differential sense of the specification's definition. At that level the CG output is 12 to 16 dB down and the CS output about 5 dB up (`p1db` prints each output's own compression), so the outputs are far from balanced, and the input linearity does not rise with the step: IIP3 in the bypass is lower than in the normal mode, because the input devices see the same swing and the cascodes no longer cancel part of their products. The IIP3 goal of +15 dBm stands in `signoff/pending`. The bypass protects the outputs and the mixer, not the input devices. It costs the normal mode 0.28 dB of noise figure at tt (against a budget of 0.1 dB, in `signoff/pending`), 0.44 dB of gain at slow_hot and 0.08 pF at `in`, through the junctions of the off steering devices on `dcg` and `x` (extracted, design notes).
 
 ![Gain step against frequency at the four corners](doc/elbal_step.png)
 
@@ -109,7 +131,7 @@ The bypass meets +5 dBm of compression only in the differential sense of the spe
 
 `layout/elbal.tcl` and the block files beside it draw the whole core, bias included, with the kit's device generators, and `make layout` writes `build/gds/elbal.gds`. The core measures 347.2 x 491.8 um (170,774 um2, `elbal.area_um2` of `signoff run signoff/elbal_layout.toml`). The bias block fills the lower half, with the PMOS mirror as one common-centroid array of unit fingers. The two signal paths stand on either side of the axis between `outp` and `outn`. RLp, RBLD and RLn are one row of identical segments with a dummy at each end, MA, MB and MBLD are one interdigitated row, and CF with MF mirrors CFd with MFd. CPHASE and CN2 stand on the CG side, beside the `in` lead. The steering band of the bypass lies across the axis between the input devices and the cascode row, with MAS on the CG side, MBS on the CS side, CD under the `dcg` bus and the PMOS passes on the axis, where the bias risers pass, and the driver sits left of the `in` lead with `byp` labelled at the left edge. One ptap ring surrounds the core on `vss`.
 
-`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (15.97 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes). `make layout` also writes the core's LEF abstract, `build/lef/elbal.lef`, with each port as a pin on the metal of its label and obstruction over the rest, and this sign-off checks it against the layout.
+`signoff/elbal_layout.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the gain row on the extracted netlist (16.17 dB at slow_hot against 13 dB). RLp, RLn and RBLD extract as the same 461.4 ohm, and the wiring on `outp` and `outn` is 44.4 and 37.1 fF (design notes). `make layout` also writes the core's LEF abstract, `build/lef/elbal.lef`, with each port as a pin on the metal of its label and obstruction over the rest, and this sign-off checks it against the layout.
 
 `elbal_pad` is the input pad: 84 x 84 um of TopMetal2 under an 80 um passivation opening, with two dantenna from `vss` to `in` and two dpantenna from `in` to `vdd` at the sizes of the kit's I/O diode cells, each pair in its guard ring (`xschem/elbal_pad.sch`, `layout/elbal_pad.tcl`, `make pad`). It is not part of the core's layout. `signoff/elbal_pad.toml` checks it alone: zero DRC errors, an LVS match, and its capacitance at `in` at 860 MHz (bench `padcap`, 131 to 133 fF against 300 fF).
 
@@ -117,7 +139,7 @@ The bypass meets +5 dBm of compression only in the differential sense of the spe
 
 The circuit follows "High Gain and Balanced Output Balun-LNA Employing Positive Feedback Technique for Tuner of Digital Televisions" (Rahimzadeh and Rezaei), which was designed with 90 nm core devices on 2.2 V. These are the changes, and their reasons:
 
-- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 204 um, and the input looks like 1.48 pF at 860 MHz on the schematic and 1.73 pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
+- The devices are sg13_hv MOS, because the specification asks for a 3.0 to 3.6 V supply. Their thick oxide gives a much lower transconductance per width, so MCS is 544 um wide and MCG 221 um, and the input looks like 1.53 pF at 860 MHz on the schematic and 1.81 pF extracted (tt, `c_in_860_pf` of `sparam` in `make run SIM_ARGS=--schematic` and in the sign-off run), after CN2 has cancelled about 0.2 pF of it. The S11 stretch row is missed for this reason.
 - The paper's 1 kohm loads at 4 mA cannot sit on its own supply, and its gain formula (section 3.3) is not dimensionally consistent. The loads are 461 ohm at 1.9 mA here, with a 0.89 V drop at tt (`dcop`, `make notes`, schematic), sized from the small-signal relations of the plan and the headroom at 3.0 V.
 - N is 2 rather than 5, so MB and MBLD are identical devices and RLp, RLn and RBLD are identical resistors. The bleeding resistor RBLD of the paper (section 4) is kept, because it gives MBLD the same drain voltage as MB.
 - The kit's MOS model puts a fixed gate resistance and a substrate network in every instance. MCS, MCG, the sink and the cascodes are therefore split into parallel instances (8, 3, 4 and 2).
