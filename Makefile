@@ -4,6 +4,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := tran sparam noise balance p1db stab pad
+BYPASS_BENCHES := step noise balance p1db modeswitch
 CROSSINGS := ss_cold_hi ff_hot_lo ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf fs
 CROSSING_BENCHES := dcop sparam noise balance tran
 # make run SIM_ARGS=--schematic runs every corner on the schematic
@@ -38,12 +39,17 @@ $(PLOT_STAMP): doc/requirements.txt $(PYTHON_STAMP)
 
 # Benches at the typical corner, then one table of their rows
 run: $(PYTHON_STAMP) netlist layout pad
-	@rm -rf build/signoff/elbal.sim.*
+	@rm -rf build/signoff/elbal.sim.* build/signoff/elbal_bypass.sim.*
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench"; \
 	  signoff sim signoff/elbal.toml $$bench $(SIM_ARGS) || exit 1; \
 	done
+	@for bench in $(BYPASS_BENCHES); do \
+	  echo "bench $$bench, bypass"; \
+	  signoff sim signoff/elbal_bypass.toml $$bench $(SIM_ARGS) || exit 1; \
+	done
 	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal.sim.*/spec/table.md
+	@echo; awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/elbal_bypass.sim.*/spec/table.md
 
 # Measurement tests, then the sign-off of every configuration
 test: $(PYTHON_STAMP) $(PLOT_STAMP) netlist layout pad model

@@ -153,7 +153,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout w
 
 ```
 make          # netlist the xschem leaves, draw the core and the pad, compile the model into build/
-make run      # each bench at the typical corner on the extracted core, then one table of results
+make run      # each bench of both modes at the typical corner on the extracted core, then their tables
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
