@@ -139,7 +139,7 @@ The rows of the bypass, which are the project's own and not in the specification
    Compression at 500 MHz in the bypass at the four corners, with each output's own compression below (extracted core, sign-off run).
 
 Using the bypass in a gain control
-  Treat the bypass as the first step of the tuner's gain range. Set ``byp`` high when the wanted channel or the total power of the cable channels at the antenna approaches the normal mode's compression point (about -4 dBm at 500 MHz at the worst corner), and give the step back after the mixer. The noise figure in the bypass is 12 to 14 dB, which a strong channel affords. After either edge of ``byp`` (1 ns edges through 100 ohm) both outputs are within 0.25 dB of their new amplitude after 1 us. The DC level of ``in`` differs by 8 mV at most between the two modes. Each edge still kicks ``in``, and the antenna port behind the board capacitor, by far more than that until the cascode bias nets recover, because the steering gates take their charge from those nets. Change the mode outside a symbol the demodulator is using. The outputs' DC level rises by 0.6 to 0.8 V in the bypass, alike on both sides (``dcop`` on the schematic), so a DC-coupled mixer must tolerate both levels.
+  Treat the bypass as the first step of the tuner's gain range. Set ``byp`` high when the wanted channel or the total power of the cable channels at the antenna approaches the normal mode's compression point (about -4 dBm at 500 MHz at the worst corner), and give the step back after the mixer. The noise figure in the bypass is 12 to 14 dB, which a strong channel affords. After either edge of ``byp`` (1 ns edges through 100 ohm) both outputs are within 0.25 dB of their new amplitude after 1 us. The DC level of ``in`` differs by 8 mV at most between the two modes (``modeswitch`` of the bypass sign-off run, extracted). Each edge still kicks ``in``, and the antenna port behind the board capacitor, by far more than that until the cascode bias nets recover, because the steering gates take their charge from those nets. Change the mode outside a symbol the demodulator is using. The outputs' DC level rises by 0.6 to 0.8 V in the bypass, alike on both sides (``dcop`` on the schematic), so a DC-coupled mixer must tolerate both levels.
 
 What the bypass does not do
   The pin carries half the source voltage in both modes, because the input stays matched, so MCG, MCS, MF and the sink see the same swing whatever the mode. The bypass therefore protects the outputs and the mixer, not the input devices. Its compression point meets +5 dBm only in the differential sense of the specification's definition: at that level the CG output is 12 to 16 dB down and the CS output about 5 dB up, so the outputs are far from balanced. The CG output alone compresses at much lower levels, as it does in the normal mode, because MCG cuts off on the positive peaks of the pin. IIP3 in the bypass is lower than in the normal mode (linearity, below). The bypass also costs the normal mode 0.28 dB of noise figure at tt, 0.44 dB of gain at slow_hot and 0.08 pF at ``in``, through the junctions of the off steering devices (extracted, design notes).
@@ -173,7 +173,9 @@ Two-tone intermodulation is recorded with the model at every corner by ``make re
      - 7.7
      - 6.0
 
-With tones 1 MHz apart, the model's IIP3 lies between 4.3 dBm (fast_cold, 500 MHz) and 5.4 dBm (tt) where it could be taken, and its IIP2 from the difference product between 1.3 and 4.2 dBm. At 19 of the 35 points of the records one or both third-order sidebands of a 1 MHz pair fall below the records' floor, at slow_hot and slow_cold below 500 MHz in both, so no IIP3 is given there and the records list those points as failed. The two sidebands are far from equal, as the review of the drawn core found for the transistors. Three two-tone runs of the extracted transistors check the model. With the tones at 300 and 500 MHz at tt the transistors give 9.3 dBm of IIP3, and at 860 MHz at fast_cold 6.8 dBm, so the model reads 0.8 and 2.4 dB low in those two checks. At 500 MHz at tt both third-order sidebands of the transistors fall below the floor. The model's IIP2 agrees with the transistors' within 1.7 dB at every check. The model holds no nonlinearity of the cascodes, which set IIP3 in the normal mode, so its IIP3 can read higher than the transistors'. At slow_hot it does. The extracted transistors' product at 700 MHz gives a much lower IIP3 there than the table.
+The model holds no nonlinearity of the cascodes, which set IIP3 in the normal mode, so its IIP3 can read higher than the transistors'. At slow_hot it does. The extracted transistors' product at 700 MHz gives a much lower IIP3 there than the table.
+
+With tones 1 MHz apart, the model's IIP3 lies between 4.3 dBm (fast_cold, 500 MHz) and 5.4 dBm (tt) where it could be taken, and its IIP2 from the difference product between 1.3 and 4.2 dBm. At 19 of the 35 points of the records one or both third-order sidebands of a 1 MHz pair fall below the records' floor, at slow_hot and slow_cold below 500 MHz in both, so no IIP3 is given there and the records list those points as failed. The two sidebands are far from equal, as the review of the drawn core found for the transistors. Three two-tone runs of the extracted transistors check the model. With the tones at 300 and 500 MHz at tt the transistors give 9.3 dBm of IIP3, and at 860 MHz at fast_cold 6.8 dBm, so the model reads 0.8 and 2.4 dB low in those two checks. At 500 MHz at tt both third-order sidebands of the transistors fall below the floor. The model's IIP2 agrees with the transistors' within 1.7 dB at every check.
 
 In the bypass the input linearity does not rise with the step. Two tones at 499.5 and 500.5 MHz, -10 dBm each, give IIP3 of +3.9 dBm on the extracted core at tt (``twotone`` of ``signoff/elbal_bypass.toml``, run by hand), while the normal mode gives +9.0 dBm on the schematic at tt with tones at 500 and 510 MHz (design notes, gain-step bypass), because the pin carries the same swing in both modes and the cascodes no longer cancel part of the input devices' products. The records above hold the normal mode only, and they were made on the core before the bypass was drawn and were not rerun with it.
 

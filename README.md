@@ -81,7 +81,7 @@ With `byp` high, steering devices beside the cascodes take most of each path's s
 
 The structure follows from what limits the linearity. In both modes the pin carries half the source voltage, because the input stays matched, so MCG, MCS, MF and the sink see the same swing whatever the mode. Taken apart on the schematic, the cascode stage sets IIP3 in the normal mode (+6.1 dBm with every other part linear, against +9.0 dBm for the whole circuit), and MCG's cut-off on the positive peaks sets the CG half's compression. MCS must stay whole at its gate, because CIN would otherwise load the pin. So the step was put at the cascode sources, where it lowers the swing of `dcg`, `x` and both outputs and keeps the output pole of the normal mode, and the step stays within 0.5 dB over the band at every corner. A switched shunt at the outputs, tried as an alternative, added almost no noise but let `x` collapse at large signals and made the step follow the output pole. The design notes (gain-step bypass) give the analysis and the attempts.
 
-A tuner's gain control uses the bypass as the first step of its gain range. When the wanted channel or the sum of the cable channels at the antenna comes near the LNA's compression point, the control sets `byp` high and gives the 13 dB back after the mixer. The noise figure then rises to 12 to 14 dB, which a strong channel can afford. The outputs settle within 0.25 dB of their new amplitude 1 us after either edge of `byp`. The DC level of `in` differs by 8 mV at most between the two modes. Each edge still kicks `in`, and the antenna port behind the board capacitor, by far more than that until the cascode bias nets recover, because the steering gates take their charge from those nets. Change the mode between measurements of the demodulator rather than during a symbol, and note that the outputs' DC level rises by 0.6 to 0.8 V in the bypass (to about 0.2 V under `vdd`), alike on both sides, so a DC-coupled mixer must tolerate it.
+A tuner's gain control uses the bypass as the first step of its gain range. When the wanted channel or the sum of the cable channels at the antenna comes near the LNA's compression point, the control sets `byp` high and gives the 13 dB back after the mixer. The noise figure then rises to 12 to 14 dB, which a strong channel can afford. The outputs settle within 0.25 dB of their new amplitude 1 us after either edge of `byp`. The DC level of `in` differs by 8 mV at most between the two modes (`modeswitch` of the bypass sign-off run, extracted). Each edge still kicks `in`, and the antenna port behind the board capacitor, by far more than that until the cascode bias nets recover, because the steering gates take their charge from those nets. Change the mode between measurements of the demodulator rather than during a symbol, and note that the outputs' DC level rises by 0.6 to 0.8 V in the bypass (to about 0.2 V under `vdd`), alike on both sides, so a DC-coupled mixer must tolerate it.
 
 The tables come from `signoff run signoff/elbal_bypass.toml` (the run of `make test`), which drives `byp` high at the four corners of the locked limits on the extracted core and includes neither the locked limits nor `signoff/elbal.toml`. The rows are the project's own.
 
